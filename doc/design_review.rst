@@ -1,0 +1,148 @@
+..
+   ==================================================================
+   design_review.rst  Review findings and where each is covered
+   ==================================================================
+
+==============================
+Column Amplifier Design Review
+==============================
+
+1 Findings
+==========
+
+The plan was reviewed before any design work, and every finding below led to a change in the plan. The table keeps, for each finding, the failing case, its severity, the fix, and the test or run that covers it. Where the covering part is not built yet, the issue that adds it is named and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - settle_ns read against out at the end of a 490 ns phi2 cannot exceed the phase, so a 120 ns time constant (553 ns to 1 %) printed 434 ns and passed.
+     - serious
+     - The settled value comes from a repeat of the period with phi2 held for 5 us.
+     - ``tests/test_measure.py`` (synthetic 120 ns exponential must report more than 500 ns); step bench at every corner.
+   * - R2
+     - A sigma taken over offset magnitudes reads 0.6 of the true sigma, so most 40-sample draws of a 4.5 mV design pass.
+     - serious
+     - vos_mv and the column offsets keep their sign.
+     - Offset bench and its post test, issue 4.
+   * - R3
+     - A 3T pixel on the 1.2 V supply leaves the SKY130 column at 0.02 to 0.12 V with the current source in triode.
+     - serious
+     - The pixel runs from 1.8 V with its gates driven to 1.8 V. Every bench prints the dark level and dVcol and forms no figure when dVcol is more than 2 % off 150 mV.
+     - Step bench prints col_dark_v and dvcol_mv at every corner; ``tests/test_measure.py`` voids the figures for a step just outside 2 %.
+   * - R4
+     - The trnoise sources left out the kT/C of the switches that conduct in phi1, so the bench read about 100 uV against a hand estimate of about 370 uV.
+     - serious
+     - Every switch gets a source sized from its on-resistance in its conducting phase, and a sampled static case checks the method.
+     - Noise bench and both static noise cases, issue 4.
+   * - R5
+     - A cascoded inverter may keep the gain error under 5 % with its L halved, so the fault would not be caught.
+     - serious
+     - The sizing predicts the halved-L gain error, and a fault that stays under 5 % is a listed miss. The design is not weakened.
+     - Sizing test, issue 3; fault entry, issue 4.
+   * - R6
+     - The first gain-error formula printed 195.5 % for a correct stage and 4.5 % for a stage of the wrong sign.
+     - serious
+     - abs(1 + dVout/(2*dVcol)) from a full-scale period against a dark period, with no figure when both share a sign.
+     - ``tests/test_measure.py`` with both signs and a wrong-sign stage.
+   * - R7
+     - A plain inverter gave 6.8 % gain error at tt and 8.3 % at ss_hot before layout, mostly from output-to-gate coupling.
+     - serious
+     - Cascoded input devices and a coupling term in the sizing equations.
+     - The slice is cascoded; the step bench after extraction at every corner. The coupling term in the sizing comes with issue 3.
+   * - R8
+     - A 0.5 uA column-line source on a 1 pF line settles to 1 % in 744 ns, and more current broke the 3 uA budget with 4:1 mirrors.
+     - serious
+     - Column-line load of 500 fF, column current sized at ss_hot, 8:1 reference mirrors, pixel supply current counted in idd_ua.
+     - Step bench (idd_ua includes the pixel supply); sizing prediction, issue 3.
+   * - R9
+     - array_noise at 200 samples with a fine trnoise step cannot end inside 60 minutes on 2 cores.
+     - serious
+     - 100 samples with per-source trnoise steps, kits side by side, measured times in ``doc/ci-budget.md``.
+     - ``doc/ci-budget.md`` from this issue on; array benches, issue 5.
+   * - R10
+     - With a loop gain of 21 the ideal z-domain form misses sample 16 by 72.5 mV against an 18.3 mV tolerance.
+     - serious
+     - Compare with the finite-gain form, with g and r from extracted capacitances and a separately measured gain.
+     - z-domain check with planted delay and sign errors, issue 4.
+   * - M1
+     - A Cf patch in the sizing also doubles Cs and leaves the gain at 2.
+     - minor
+     - cf_doubled acts in the netlister after Cs is fixed.
+     - Fault entry cf_doubled, issue 4.
+   * - M2
+     - A minimum transmission gate at 0.48 V measured 17 Mohm at ss, -40 C, 1.08 V.
+     - minor
+     - vref sits high with a PMOS switch, and switch resistance at the worst crossing enters the sizing.
+     - x and rst switches are PMOS to vref; switch resistance in the sizing, issue 3; crossings study outside CI.
+   * - M3
+     - With the auto-zero switch dropped, a measured gain near zero voids the offset figure.
+     - minor
+     - vos_mv divides by the nominal gain of 2.
+     - Offset bench, issue 4.
+   * - M4
+     - A slice shifted by more than the edge spacing fails LVS but may pass DRC, and nothing confirms the other arrays pass.
+     - minor
+     - The shift is smaller than the metal spacing, and a test shows the 8- and 32-column arrays unchanged.
+     - Fault slice_off_pitch and its pytest case, issue 5.
+   * - M5
+     - The tool says sg13g2 and signoff says ihp-sg13g2.
+     - minor
+     - One mapping table, tested with the made-up name nokit.
+     - ``tests/test_cli.py``.
+   * - M6
+     - A configuration's pitch could differ from the slice's drawn width.
+     - minor
+     - The slice is drawn at the pitch, and a pitch too small is refused.
+     - ``tests/test_layout.py`` and ``tests/test_cli.py``; the width row in signoff.
+   * - M7
+     - The phase table added up to 970 ns.
+     - minor
+     - Phases are given as times in the 1000 ns period.
+     - Step bench phase sources.
+   * - M8
+     - idd_ua added ibias, which is already in the vdd current.
+     - minor
+     - ibias is not added again.
+     - ``tests/test_measure.py``; step bench.
+   * - M9
+     - In integrator mode the lift-off switch builds about 1 mV per period on Cf.
+     - minor
+     - A per-sample offset from a zero-step run enters the z-domain form.
+     - z-domain check, issue 4.
+   * - M10
+     - A 1:1 bias edge costs 1.3 uA in the single-slice bench.
+     - minor
+     - 8:1 reference mirrors.
+     - Bench mirror at 8:1 in the step bench; bias edge, issue 5.
+
+2 Second Review
+===============
+
+A second reading of the plan raised the cases below. Each was checked against the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - settle_ns timed only the full-scale period, where the output moves least. A dark output must rise from the auto-zero level to vref, and could miss 1 % while every row passed.
+     - serious
+     - settle_ns is read in long-phi2 repeats of both the dark and the full-scale period, each against its own settled value, and the greater is printed.
+     - Step bench at every corner; ``tests/test_measure.py`` picks the worse period in both orders.
+   * - S2
+     - The predicted-to-measured window of 0.7 to 1.4 cannot see a missing noise source, because the x switch term alone moves the total by a ratio of 1.19.
+     - serious
+     - At tt the noise bench runs once per noise source with only that source on, and each result is held to its own predicted term within 0.7 to 1.4. A zero result fails.
+     - Noise bench, issue 4; listed in ``signoff/pending`` until then.

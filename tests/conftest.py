@@ -1,0 +1,30 @@
+# ==================================================================
+# conftest.py  Shared fixtures for the bedcol tests
+# ==================================================================
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def sky130_text():
+    return (ROOT / "configs" / "sky130.toml").read_text()
+
+
+@pytest.fixture
+def write_config(tmp_path, sky130_text):
+    """Write a copy of the SKY130 configuration with some keys replaced."""
+    def write(name="sky130", **replace):
+        text = sky130_text
+        for key, value in replace.items():
+            text, count = re.subn(rf"(?m)^{key}\s*=.*$", f"{key} = {value}", text)
+            assert count == 1, key
+        path = tmp_path / f"{name}.toml"
+        path.write_text(text)
+        return path
+    return write

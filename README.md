@@ -1,0 +1,53 @@
+# bedcol
+
+bedcol sizes, draws and signs off a column-parallel CDS and gain stage for image sensors on SKY130 and SG13G2. The amplifier is a biased CMOS inverter in the charge-transfer loop of a switched-capacitor stage. The sampling capacitor Cs sits on the column line, the feedback capacitor Cf sets a gain of Cs/Cf = 2, and split offset capacitors store the two gate bias levels during auto-zero. The inverter's input devices are cascoded, so the output swing does not couple onto the gates.
+
+One device list, built from a configuration file, gives both the slice netlist and its layout. The tool then tiles slices into arrays and hands the result to the machine's sign-off command.
+
+## 1 Status
+
+Table 1 lists what is built. Every item not built or not met stands in `signoff/pending`, which CI prints.
+
+| Part | SKY130 | SG13G2 |
+|------|--------|--------|
+| Column slice netlist and layout | first-cut sizes | not built |
+| Step bench (gain error, settling, supply current) | built | not built |
+| Noise, offset and PSRR benches | not built | not built |
+| gm/ID tables and sizing | not built | not built |
+| Bias edge and arrays of 8, 16 and 32 columns | not built | not built |
+| LEF, symbol, Verilog-A model, datasheet | not built | not built |
+
+## 2 Set-up
+
+Two commands do all of the set-up. The first installs the Python dependencies (numpy, scipy, gdstk, klayout, pytest) into `.venv` and builds the default configuration, `configs/sky130.toml`. The second builds everything, runs the tests and runs sign-off on both kits.
+
+    make
+    make check
+
+CI runs `.ci/run`, which installs the system packages it needs and calls `make check`.
+
+## 3 Tools
+
+The flow needs the tools below on PATH. They are installed on the project's machines and are not fetched by the build.
+
+| Tool | Use |
+|------|-----|
+| ngspice 45 | every bench and sweep, one thread per run |
+| Magic 8.3 | DRC and parasitic extraction, run by signoff |
+| netgen | LVS, run by signoff |
+| KLayout | DRC on both kits and the layout database (klayout.db) |
+| signoff | the project's sign-off; only SIGNOFF PASS is signed off |
+
+`signoff run signoff/colamp_sky130.toml` judges the SKY130 build and `signoff run signoff/colamp_sg13g2.toml` the SG13G2 one. The last line of each run is the verdict, and only a final line of SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## 4 Commands
+
+The `bedcol` command reads a configuration from `configs/` and writes into `build/NAME/`.
+
+| Command | Writes |
+|---------|--------|
+| `bedcol netlist CONFIG` | `col_slice.spice`, the slice netlist |
+| `bedcol layout CONFIG` | `col_slice.gds`, the slice layout drawn at the configuration's pitch |
+| `bedcol build CONFIG` | both of the above |
+
+An unknown kit, a configuration that cannot be read and a pitch below the narrowest slice are refused with a one-line error, and nothing is written.
