@@ -1,0 +1,242 @@
+# ==================================================================
+# measure.py  Step bench figures from simulator output
+# ==================================================================
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from bedcol import BedcolError
+
+FULL_SCALE_V   = 0.150
+STEP_TOLERANCE = 0.02
+SETTLE_BAND_V  = 3e-3
+NOMINAL_GAIN   = 2.0
+MIN_POINTS     = 100
+
+WAVE_COLUMNS = ("time", "v(out)", "v(col)", "i(vdd)", "i(vpix)", "i(vrst)", "i(vref)")
+TIME_KEYS = ("period", "dark_start", "full_start", "long_dark_start", "long_full_start",
+             "signal_at", "phi2_start", "reset_at", "long_reset_at")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class MeasureError(BedcolError):
+    """Simulator output that is missing, garbled or too short to measure."""
+
+
+# ------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------
+
+@dataclass
+class Wave:
+    time: np.ndarray
+    signals: dict
+
+    def __getitem__(self, name):
+        return self.signals[name]
+
+
+def read_wave(path, columns=WAVE_COLUMNS):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} in the header")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} values where the header has {len(header)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value that is not finite")
+        rows.append(values)
+    if len(rows) < MIN_POINTS:
+        raise MeasureError(f"{path}: {len(rows)} points, at least {MIN_POINTS} are needed")
+
+    table = np.array(rows)
+    time = table[:, header.index("time")]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return Wave(time, {name: table[:, header.index(name)] for name in columns if name != "time"})
+
+
+def read_values(path, keys=TIME_KEYS):
+    """Read lines 'name = number'. Every name in keys must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        if not equals or not NUMBER.fullmatch(value.strip()):
+            raise MeasureError(f"{path}:{number}: not 'name = number': '{line.strip()}'")
+        found[name.strip()] = float(value)
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return found
+
+
+# ------------------------------------------------------------------
+# Samples and integrals
+# ------------------------------------------------------------------
+
+def value_at(wave, name, time):
+    if not wave.time[0] <= time <= wave.time[-1]:
+        raise MeasureError(f"{name} at {time:.4g} s lies outside the run ({wave.time[0]:.4g} to {wave.time[-1]:.4g} s)")
+    return float(np.interp(time, wave.time, wave[name]))
+
+
+def integral(wave, values, start, stop):
+    """Trapezoidal integral of values from start to stop, ends interpolated."""
+    if not wave.time[0] <= start < stop <= wave.time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (wave.time > start) & (wave.time < stop)
+    time = np.concatenate(([start], wave.time[inside], [stop]))
+    level = np.concatenate(([np.interp(start, wave.time, values)], values[inside],
+                            [np.interp(stop, wave.time, values)]))
+    return float(np.sum(np.diff(time) * (level[1:] + level[:-1]) / 2))
+
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+def column_step(wave, times, start):
+    """Column change from the signal sample to the reset sample of one period."""
+    signal = value_at(wave, "v(col)", start + times["signal_at"])
+    reset = value_at(wave, "v(col)", start + times["reset_at"])
+    return reset - signal
+
+
+def step_in_range(dvcol, target=FULL_SCALE_V, tolerance=STEP_TOLERANCE):
+    return abs(dvcol - target) <= tolerance * target
+
+
+def gain_error_pct(dvout, dvcol, gain=NOMINAL_GAIN):
+    """Percent error of an inverting gain, or None where the signs agree."""
+    if dvcol == 0 or dvout == 0 or (dvout > 0) == (dvcol > 0):
+        return None
+    return abs(1 + dvout / (gain * dvcol)) * 100
+
+
+def settle_time(wave, start, stop, band=SETTLE_BAND_V):
+    """Last time after start at which out lies outside the band around out at stop."""
+    inside = (wave.time >= start) & (wave.time <= stop)
+    if np.count_nonzero(inside) < MIN_POINTS:
+        raise MeasureError(f"{np.count_nonzero(inside)} points from {start:.4g} to {stop:.4g} s, "
+                           f"at least {MIN_POINTS} are needed")
+    time = wave.time[inside]
+    error = np.abs(wave["v(out)"][inside] - value_at(wave, "v(out)", stop))
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 == time.size:
+        return float(time[-1] - start)
+
+    # band crossing between the last sample outside and the first inside
+    before, after = error[last], error[last + 1]
+    fraction = (before - band) / (before - after)
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def supply_current(wave, start, period):
+    """Mean current of vdd and the pixel supplies over one period, plus vref's net charge."""
+    drawn = -(wave["i(vdd)"] + wave["i(vpix)"] + wave["i(vrst)"])
+    charge = integral(wave, drawn, start, start + period)
+    reference = abs(integral(wave, -wave["i(vref)"], start, start + period))
+    return (charge + reference) / period
+
+
+# ------------------------------------------------------------------
+# Step bench
+# ------------------------------------------------------------------
+
+@dataclass
+class StepResult:
+    col_dark_v: float
+    dvcol_mv: float
+    dvout_mv: float
+    gain_error_pct: float | None
+    settle_dark_ns: float
+    settle_full_ns: float
+    idd_dark_ua: float
+    idd_full_ua: float
+    reason: str = ""
+
+    @property
+    def settle_ns(self):
+        return max(self.settle_dark_ns, self.settle_full_ns)
+
+    @property
+    def idd_ua(self):
+        return max(self.idd_dark_ua, self.idd_full_ua)
+
+    def lines(self):
+        """Lines 'name = number'. A column step off full scale voids every figure."""
+        found = [("col_dark_v", self.col_dark_v), ("dvcol_mv", self.dvcol_mv), ("dvout_mv", self.dvout_mv)]
+        if not self.reason:
+            found += [("settle_dark_ns", self.settle_dark_ns), ("settle_full_ns", self.settle_full_ns),
+                      ("idd_dark_ua", self.idd_dark_ua), ("idd_full_ua", self.idd_full_ua)]
+            if self.gain_error_pct is not None:
+                found.append(("gain_error_pct", self.gain_error_pct))
+            found += [("settle_ns", self.settle_ns), ("idd_ua", self.idd_ua)]
+        return [f"{name} = {value:.6g}" for name, value in found]
+
+    def notes(self):
+        notes = [self.reason] if self.reason else []
+        if not self.reason and self.gain_error_pct is None:
+            notes.append("the output moved the same way as the column, so there is no gain error")
+        return notes
+
+
+def step_bench(wave, times):
+    period = times["period"]
+    dark, full = times["dark_start"], times["full_start"]
+
+    dvcol = column_step(wave, times, full) - column_step(wave, times, dark)
+    dvout = (value_at(wave, "v(out)", full + times["reset_at"])
+             - value_at(wave, "v(out)", dark + times["reset_at"]))
+    settles = [settle_time(wave, start + times["phi2_start"], start + times["long_reset_at"])
+               for start in (times["long_dark_start"], times["long_full_start"])]
+    currents = [supply_current(wave, start, period) for start in (dark, full)]
+
+    reason = ""
+    if not step_in_range(dvcol):
+        reason = f"the column step of {dvcol * 1e3:.2f} mV is more than {STEP_TOLERANCE:.0%} from full scale"
+    return StepResult(
+        col_dark_v=value_at(wave, "v(col)", dark + times["signal_at"]),
+        dvcol_mv=dvcol * 1e3,
+        dvout_mv=dvout * 1e3,
+        gain_error_pct=gain_error_pct(dvout, dvcol),
+        settle_dark_ns=settles[0] * 1e9,
+        settle_full_ns=settles[1] * 1e9,
+        idd_dark_ua=currents[0] * 1e6,
+        idd_full_ua=currents[1] * 1e6,
+        reason=reason,
+    )
+
+
+def step_folder(folder):
+    folder = Path(folder)
+    return step_bench(read_wave(folder / "step_wave.txt"), read_values(folder / "step_times.txt"))

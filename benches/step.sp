@@ -1,0 +1,194 @@
+col_slice step response from a 3T pixel
+* ==================================================================
+* step.sp  Column slice step response, SKY130
+* ==================================================================
+
+.include pixel3t.spice
+
+* ------------------------------------------------------------------
+* Levels
+* ------------------------------------------------------------------
+
+* ibias_ua and vref_v follow [bias] of configs/sky130.toml.
+.param vdd      = 1.2
+.param vpix     = 1.8
+.param vrst     = 1.0
+.param vref_v   = 0.60
+.param ibias_ua = 0.10
+.param iph      = 2.5u
+
+* ------------------------------------------------------------------
+* Supplies and loads
+* ------------------------------------------------------------------
+
+Vdd   vdd  0 {vdd}
+Vss   vss  0 0
+Vpix  vpix 0 {vpix}
+Vrst  vrst 0 {vrst}
+Vref  vref 0 {vref_v}
+Cout  out  0 500f
+Ccol  col  0 500f
+
+* ------------------------------------------------------------------
+* Pixel
+* ------------------------------------------------------------------
+
+Xpixel col light vpix vrst rst_pix sel_pix vss pixel3t photo={iph}
+Vsel   sel_pix 0 {vpix}
+
+* Reset is asserted early in phi2, so the column rises in phi2.
+Vreset rst_pix 0 PWL(
++ 0 {vpix}  10n {vpix}  11n 0
++ 480n 0  481n {vpix}  495n {vpix}  496n 0
++ 1480n 0  1481n {vpix}  1495n {vpix}  1496n 0
++ 2480n 0  2481n {vpix}  2495n {vpix}  2496n 0
++ 3480n 0  3481n {vpix}  3495n {vpix}  3496n 0
++ 4480n 0  4481n {vpix}  4495n {vpix}  4496n 0
++ 5480n 0  5481n {vpix}  5495n {vpix}  5496n 0
++ 6480n 0  6481n {vpix}  6495n {vpix}  6496n 0
++ 11980n 0  11981n {vpix}  11995n {vpix}  11996n 0 )
+
+* Light falls on the pixel in the gap before each full-scale period,
+* so the column falls at the start of phi1 as it does when a new row is
+* selected.
+Vlight light 0 PWL(
++ 3990n 0  3991n 1  3998n 1  3999n 0
++ 11490n 0  11491n 1  11498n 1  11499n 0 )
+
+* ------------------------------------------------------------------
+* Bias edge
+* ------------------------------------------------------------------
+
+* Every reference branch carries ibias. The slice's inverter PMOS is 12
+* fingers and its column source 8 fingers of the reference devices.
+Ibias  vdd vbn {ibias_ua*1u}
+Xrefn  vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefp  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
+
+* cascode gates
+Xsinkc vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xcasp  vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
+Xsrcc  vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
+Xcasn  vcn vcn vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=8
+
+* ------------------------------------------------------------------
+* Phases
+* ------------------------------------------------------------------
+
+.subckt phase_buffer in out vdd vss
+Xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends phase_buffer
+
+* The run starts inside phi1 with the pixel in reset, so the operating
+* point is the auto-zero state. Three dark periods let the bias lines
+* settle. A dark and a full-scale period are measured, and both repeat
+* with phi2 held for 5 us.
+Vphi1 phi1_in 0 PWL(
++ 0 {vdd}  469n {vdd}  470n 0
++ 1000n 0  1001n {vdd}  1469n {vdd}  1470n 0
++ 2000n 0  2001n {vdd}  2469n {vdd}  2470n 0
++ 3000n 0  3001n {vdd}  3469n {vdd}  3470n 0
++ 4000n 0  4001n {vdd}  4469n {vdd}  4470n 0
++ 5000n 0  5001n {vdd}  5469n {vdd}  5470n 0
++ 6000n 0  6001n {vdd}  6469n {vdd}  6470n 0
++ 11500n 0  11501n {vdd}  11969n {vdd}  11970n 0 )
+
+Vphi1e phi1e_in 0 PWL(
++ 0 {vdd}  464n {vdd}  465n 0
++ 1000n 0  1001n {vdd}  1464n {vdd}  1465n 0
++ 2000n 0  2001n {vdd}  2464n {vdd}  2465n 0
++ 3000n 0  3001n {vdd}  3464n {vdd}  3465n 0
++ 4000n 0  4001n {vdd}  4464n {vdd}  4465n 0
++ 5000n 0  5001n {vdd}  5464n {vdd}  5465n 0
++ 6000n 0  6001n {vdd}  6464n {vdd}  6465n 0
++ 11500n 0  11501n {vdd}  11964n {vdd}  11965n 0 )
+
+Vphi2 phi2_in 0 PWL(
++ 480n 0  481n {vdd}  989n {vdd}  990n 0
++ 1480n 0  1481n {vdd}  1989n {vdd}  1990n 0
++ 2480n 0  2481n {vdd}  2989n {vdd}  2990n 0
++ 3480n 0  3481n {vdd}  3989n {vdd}  3990n 0
++ 4480n 0  4481n {vdd}  4989n {vdd}  4990n 0
++ 5480n 0  5481n {vdd}  5989n {vdd}  5990n 0
++ 6480n 0  6481n {vdd}  11489n {vdd}  11490n 0
++ 11980n 0  11981n {vdd}  16989n {vdd}  16990n 0 )
+
+* complements
+Ephi1b  phi1_b_in  0 vdd phi1_in  1
+Ephi1eb phi1e_b_in 0 vdd phi1e_in 1
+Ephi2b  phi2_b_in  0 vdd phi2_in  1
+
+* Every phase line has its own buffer on vdd, rst included.
+Xbphi1   phi1_in    phi1    vdd vss phase_buffer
+Xbphi1b  phi1_b_in  phi1_b  vdd vss phase_buffer
+Xbphi1e  phi1e_in   phi1e   vdd vss phase_buffer
+Xbphi1eb phi1e_b_in phi1e_b vdd vss phase_buffer
+Xbphi2   phi2_in    phi2    vdd vss phase_buffer
+Xbphi2b  phi2_b_in  phi2_b  vdd vss phase_buffer
+Xbrst    phi1_in    rst     vdd vss phase_buffer
+Xbrstb   phi1_b_in  rst_b   vdd vss phase_buffer
+
+* ------------------------------------------------------------------
+* Slice
+* ------------------------------------------------------------------
+
+Xdut col out vref vbp vbn vcp vcn phi1 phi1_b phi1e phi1e_b phi2 phi2_b rst rst_b vdd vss col_slice
+
+* ------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* photocurrent trim
+* The full-scale step is trimmed on the first five periods by a secant
+* search from zero, because reset lag and the follower make the step
+* depart from proportional. Two or three runs are usual. Each step is
+* held within a factor of 4 and below 25 uA, so a starved column ends
+* with a step out of range instead of a runaway photocurrent.
+set photo = 2.5e-6
+set photo_last = 0
+set step_last = 0
+repeat 6
+  alterparam iph = $photo
+  reset
+  tran 0.2n 5u 0 2n
+  meas tran trim_dark_signal find v(col) at=3469n
+  meas tran trim_dark_reset  find v(col) at=3989n
+  meas tran trim_full_signal find v(col) at=4469n
+  meas tran trim_full_reset  find v(col) at=4989n
+  let step = (trim_full_reset - trim_full_signal) - (trim_dark_reset - trim_dark_signal)
+  if abs(step / 0.150 - 1) < 0.002
+    break
+  end
+  let next = $photo + (0.150 - step) * ($photo - $photo_last) / (step - $step_last)
+  let next = min(max(next, $photo / 4), min(4 * $photo, 25e-6))
+  set photo_last = $photo
+  set step_last = "$&step"
+  set photo = "$&next"
+end
+
+* final run
+alterparam iph = $photo
+reset
+tran 0.2n 17u 0 2n
+wrdata step_wave.txt v(out) v(col) i(vdd) i(vpix) i(vrst) i(vref)
+echo "period          = 1e-6"      > step_times.txt
+echo "dark_start      = 3e-6"      >> step_times.txt
+echo "full_start      = 4e-6"      >> step_times.txt
+echo "long_dark_start = 6e-6"      >> step_times.txt
+echo "long_full_start = 11.5e-6"   >> step_times.txt
+echo "signal_at       = 469e-9"    >> step_times.txt
+echo "phi2_start      = 480e-9"    >> step_times.txt
+echo "reset_at        = 989e-9"    >> step_times.txt
+echo "long_reset_at   = 5489e-9"   >> step_times.txt
+echo "photo_a         = $photo"    >> step_times.txt
+.endc
+
+.end
