@@ -191,6 +191,17 @@ def test_current_is_averaged_over_whole_periods(tmp_path):
     assert result.idd_ua == result.idd_full_ua
 
 
+@pytest.mark.parametrize("period, worse", [("dark_start", "dark"), ("full_start", "full")])
+def test_greater_of_dark_and_full_scale_current_is_printed(tmp_path, period, worse):
+    columns = run(vdd_ua=1.0, pixel_ua=0.5)
+    burst = (TIME >= TIMES[period] + 0.2e-6) & (TIME < TIMES[period] + 0.3e-6)
+    columns["i(vdd)"][burst] = -6e-6
+    result = measure.step_folder(write_run(tmp_path, columns))
+    assert result.idd_dark_ua != pytest.approx(result.idd_full_ua, rel=0.1)
+    assert result.idd_ua == getattr(result, f"idd_{worse}_ua")
+    assert float(figures(result)["idd_ua"]) == pytest.approx(2.0, rel=2e-3)
+
+
 @pytest.mark.parametrize("vref_ua", [0.2, -0.2])
 def test_reference_charge_adds_in_either_direction(tmp_path, vref_ua):
     result = measure.step_folder(write_run(tmp_path, run(vdd_ua=1.0, pixel_ua=0.5, vref_ua=vref_ua)))
