@@ -51,3 +51,19 @@ The `bedcol` command reads a configuration from `configs/` and writes into `buil
 | `bedcol build CONFIG` | both of the above |
 
 An unknown kit, a configuration that cannot be read and a pitch below the narrowest slice are refused with a one-line error, and nothing is written.
+
+## 5 Step Bench
+
+`benches/step.sp` drives the slice from a transistor-level 3T pixel (`benches/pixel3t.spice`) on a 500 fF column line, with 500 fF on out and the phases of the architecture's Table 3 buffered from vdd. A reference mirror in the bench stands in for the bias edge until the arrays are built. The post script `benches/step_post.py` forms the figures with `bedcol/measure.py`.
+
+Table 2 lists the bench conditions that are not fixed by the specification.
+
+| Condition | Value | Reason |
+|-----------|-------|--------|
+| pixel supply, reset and select gates | 1.8 V | the highest level of nfet_01v8 |
+| reset drain (vrst) | 1.0 V | a nearly hard reset, so the reset level does not depend on the previous frame (a soft reset from 1.8 V left it 80 mV low after a full-scale period); its current counts in idd_ua |
+| vref | 0.60 V | the output runs from 0.61 V (dark) to 0.31 V (full scale), inside the cascodes' range at 1.08 V |
+| ibias | 0.10 uA | reference current; every bench mirror branch is one eighth or less of the slice device it sets |
+| photocurrent | trimmed per run | a secant search sets the CDS step to 150 mV within 0.2 % before the measured run |
+
+The bench prints col_dark_v and dvcol_mv at every corner and forms no figure when the column step is more than 2 % from 150 mV. settle_ns is the greater of the dark and the full-scale settling time, each read in a repeat of its period with phi2 held for 5 us.
