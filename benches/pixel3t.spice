@@ -6,7 +6,7 @@
 * sets its timing with light and its size with photo.
 * The reset drain vrst sits 0.8 V below the 1.8 V reset gate, so the
 * reset is nearly hard. After a full-scale period the reset level came
-* out 20 mV low at ss_hot, where a soft reset from vpix left 80 mV.
+* out 16 mV low at ss_hot, where a soft reset from vpix left it 305 mV low.
 .subckt pixel3t col light vpix vrst rst_pix sel_pix vss photo=1n
 
 * reset, follower, select
@@ -15,10 +15,10 @@ Xfollow vpix pd      sf  vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.35
 Xselect sf   sel_pix col vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.15
 
 * photodiode and storage
-* The junction leaks about 0.4 pA/um2 at ss and 85 C, which moved a
-* plain photodiode pixel 1 mV/us at the column and spoiled the settled
-* value of the 5 us phi2. A small junction on a MIM storage node moves
-* it less than 0.1 mV/us.
+* The junction below leaks about 13 pA at ss, 85 C and 0.7 V, which
+* moves a bare photodiode node about 1 mV/us and spoils the settled
+* value of the 5 us phi2. The MIM storage node brings that down to
+* about 0.1 mV/us.
 Xdiode  vss pd sky130_fd_pr__photodiode area=10 perim=12.6
 Xstore  pd  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Gphoto  pd  vss light vss {photo}

@@ -61,9 +61,11 @@ Table 2 lists the bench conditions that are not fixed by the specification.
 | Condition | Value | Reason |
 |-----------|-------|--------|
 | pixel supply, reset and select gates | 1.8 V | the highest level of nfet_01v8 |
-| reset drain (vrst) | 1.0 V | a nearly hard reset, so the reset level does not depend on the previous frame (a soft reset from 1.8 V left it 80 mV low after a full-scale period); its current counts in idd_ua |
-| vref | 0.60 V | the output runs from 0.61 V (dark) to 0.31 V (full scale), inside the cascodes' range at 1.08 V |
+| reset drain (vrst) | 1.0 V | a nearly hard reset, so the reset level hardly depends on the previous frame; its current counts in idd_ua |
+| vref | 0.60 V | keeps the output inside the cascodes' range at 1.08 V |
 | ibias | 0.10 uA | reference current; every bench mirror branch is one eighth or less of the slice device it sets |
 | photocurrent | trimmed per run | a secant search sets the CDS step to 150 mV within 0.2 % before the measured run |
+
+At ss_hot the reset level after a full-scale period lay 16 mV below the one after a dark period with the 1.0 V reset drain (signoff run of the extracted slice, `make signoff`). With the drain at 1.8 V (a soft reset) it lay 305 mV below (`signoff sim ... step --schematic --corner ss_hot` with vrst set to 1.8 V in a copy of the bench). In the same extracted run the output ended phi2 at 0.609 V in the dark period and 0.308 V in the full-scale one.
 
 The bench prints col_dark_v and dvcol_mv at every corner and forms no figure when the column step is more than 2 % from 150 mV. settle_ns is the greater of the dark and the full-scale settling time, each read in a repeat of its period with phi2 held for 5 us.
