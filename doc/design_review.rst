@@ -140,7 +140,7 @@ A second reading of the plan raised the cases below. Each was checked against th
      - settle_ns timed only the full-scale period, where the output moves least. A dark output must rise from the auto-zero level to vref, and could miss 1 % while every row passed.
      - serious
      - settle_ns is read in long-phi2 repeats of both the dark and the full-scale period, each against its own settled value, and the greater is printed.
-     - Step bench at every corner; ``tests/test_measure.py`` picks the worse period in both orders.
+     - Step bench at every corner, with the project's own rows settling_dark and settling_full beside settling in ``signoff/colamp_sky130.toml``; ``tests/test_measure.py`` picks the worse period in both orders. On the extracted first-cut slice the full-scale period was the slower one at every corner (432, 444 and 389 ns against 358, 383 and 346 ns dark at tt, ss_hot and ff_cold, signoff run of ``make signoff``).
    * - S2
      - The predicted-to-measured window of 0.7 to 1.4 cannot see a missing noise source, because the x switch term alone moves the total by a ratio of 1.19.
      - serious
