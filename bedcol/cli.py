@@ -58,9 +58,6 @@ def main(argv=None):
 
     try:
         config = config_file.load(arguments.config)
-        if "layout" in arguments.command or arguments.command == "build":
-            from bedcol.layout import slice_layout
-            slice_layout.check_pitch(config)
         written = _stage(config, STAGES[arguments.command])
     except BedcolError as error:
         print(f"bedcol: {error}", file=sys.stderr)

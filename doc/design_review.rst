@@ -10,7 +10,7 @@ Column Amplifier Design Review
 1 Findings
 ==========
 
-The design review of the plan, held before any design work, found the faults below, and each led to a change in the plan. The table keeps, for each finding, the failing case, its severity, the fix, and the test or run that covers it. Where the covering part is not built yet, the issue that adds it is named and the item stands in ``signoff/pending``.
+The design review of the plan, held before any design work, found the faults below, and each led to a change in the plan. The table keeps, for each finding, the failing case, its severity, the fix, and the test or run that covers it. Where the covering part is not built yet, the issue that adds it is named and the item stands in ``signoff/pending``. The figures in the failing cases are those of the design review itself, not of this project's runs.
 
 .. list-table::
    :header-rows: 1

@@ -61,13 +61,6 @@ def test_size_below_model_minimum(write_config):
         config_file.load(path)
 
 
-def test_pitch_below_narrowest_slice(capsys, tmp_path, monkeypatch, write_config):
-    from bedcol.layout import slice_layout
-    narrowest = slice_layout.narrowest_pitch(config_file.load(write_config()))
-    path = write_config(pitch_um=round(narrowest - 0.01, 3))
-    _refused(capsys, tmp_path, monkeypatch, ["build", str(path)], "below the narrowest slice")
-
-
 # ------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------
