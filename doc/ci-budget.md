@@ -10,7 +10,7 @@ Table 1 gives the wall time of each step of `.ci/run`.
 |------|---------|-----------|
 | System packages | `apt-get update` and `apt-get install` (all present already) | 2 s |
 | Python environment and default build | `make` | 17 s |
-| Unit tests (55 cases) | `make test` | 6 s |
+| Unit tests (54 cases) | `make test` | 5 s |
 | Sign-off, both kits side by side | `make signoff` | 16 s |
 | Whole run | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | 37 s |
 
