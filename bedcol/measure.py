@@ -16,10 +16,15 @@ STEP_TOLERANCE = 0.02
 SETTLE_BAND_V  = 3e-3
 NOMINAL_GAIN   = 2.0
 MIN_POINTS     = 100
+DRIFT_SKIP     = 500e-9      # the drift is read from the end of the settling window on
 
-WAVE_COLUMNS = ("time", "v(out)", "v(col)", "i(vdd)", "i(vpix)", "i(vrst)", "i(vref)")
+# i(vcolumn) is the current from the pixel into the column line, which is the sink's own
+# drain current over whole periods. vdsat_sink is the saturation voltage of the bench's
+# reference device, a unit of the sink at the same gate voltage and current density.
+WAVE_COLUMNS = ("time", "v(out)", "v(col)", "i(vdd)", "i(vcolumn)", "i(vref)", "vdsat_sink")
+PROBES = ("v(xdut.x)", "v(xdut.gn)", "v(xdut.gp)")
 TIME_KEYS = ("period", "dark_start", "full_start", "long_dark_start", "long_full_start",
-             "signal_at", "phi2_start", "reset_at", "long_reset_at")
+             "az_end_at", "signal_at", "phi2_start", "reset_at", "long_reset_at")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -140,7 +145,8 @@ def gain_error_pct(dvout, dvcol, gain=NOMINAL_GAIN):
 
 
 def settle_time(wave, start, stop, band=SETTLE_BAND_V):
-    """Last time after start at which out lies outside the band around out at stop."""
+    """Last time after start at which out lies outside the band around out at stop, or None
+    for an output that never leaves the band, which is no proof of settling."""
     inside = (wave.time >= start) & (wave.time <= stop)
     if np.count_nonzero(inside) < MIN_POINTS:
         raise MeasureError(f"{np.count_nonzero(inside)} points from {start:.4g} to {stop:.4g} s, "
@@ -149,7 +155,7 @@ def settle_time(wave, start, stop, band=SETTLE_BAND_V):
     error = np.abs(wave["v(out)"][inside] - value_at(wave, "v(out)", stop))
     outside = np.nonzero(error > band)[0]
     if outside.size == 0:
-        return 0.0
+        return None
     last = outside[-1]
     if last + 1 == time.size:
         return float(time[-1] - start)
@@ -161,32 +167,65 @@ def settle_time(wave, start, stop, band=SETTLE_BAND_V):
 
 
 def supply_current(wave, start, period):
-    """Mean current of vdd and the pixel supplies over one period, plus vref's net charge."""
-    drawn = -(wave["i(vdd)"] + wave["i(vpix)"] + wave["i(vrst)"])
+    """Mean current of vdd and of the column-line sink over one period, plus vref's net
+    charge. The pixel supplies are not read, so the pixel's reset charge is not counted."""
+    drawn = -wave["i(vdd)"] + wave["i(vcolumn)"]
     charge = integral(wave, drawn, start, start + period)
     reference = abs(integral(wave, -wave["i(vref)"], start, start + period))
     return (charge + reference) / period
+
+
+def drift(wave, name, start, stop):
+    """Magnitude of the mean slope of a signal from start to stop, in volts per second."""
+    return abs(value_at(wave, name, stop) - value_at(wave, name, start)) / (stop - start)
+
+
+def sink_headroom(wave, start, stop):
+    """Least drain-source voltage of the sink less its saturation voltage, with the column
+    at its lowest level between start and stop."""
+    inside = (wave.time >= start) & (wave.time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no points from {start:.4g} to {stop:.4g} s")
+    lowest = np.argmin(wave["v(col)"][inside])
+    return float(wave["v(col)"][inside][lowest] - wave["vdsat_sink"][inside][lowest])
 
 
 # ------------------------------------------------------------------
 # Step bench
 # ------------------------------------------------------------------
 
+def _greater(first, second):
+    """The greater of two figures, or None where either could not be formed."""
+    if first is None or second is None:
+        return None
+    return max(first, second)
+
+
 @dataclass
 class StepResult:
     col_dark_v: float
     dvcol_mv: float
     dvout_mv: float
-    gain_error_pct: float | None
-    settle_dark_ns: float
-    settle_full_ns: float
+    dvcol_settled_mv: float
+    dvout_settled_mv: float
+    gain_error_end_pct: float | None
+    gain_error_settled_pct: float | None
+    settle_dark_ns: float | None
+    settle_full_ns: float | None
     idd_dark_ua: float
     idd_full_ua: float
+    dark_drift_mv_per_us: float
+    sink_headroom_mv: float
+    nodes_v: dict
     reason: str = ""
 
     @property
+    def gain_error_pct(self):
+        return _greater(self.gain_error_end_pct, self.gain_error_settled_pct)
+
+    @property
     def settle_ns(self):
-        return max(self.settle_dark_ns, self.settle_full_ns)
+        return _greater(self.settle_dark_ns, self.settle_full_ns)
 
     @property
     def idd_ua(self):
@@ -194,49 +233,80 @@ class StepResult:
 
     def lines(self):
         """Lines 'name = number'. A column step off full scale voids every figure."""
-        found = [("col_dark_v", self.col_dark_v), ("dvcol_mv", self.dvcol_mv), ("dvout_mv", self.dvout_mv)]
+        found = [("col_dark_v", self.col_dark_v), ("dvcol_mv", self.dvcol_mv), ("dvout_mv", self.dvout_mv),
+                 ("dvcol_settled_mv", self.dvcol_settled_mv), ("dvout_settled_mv", self.dvout_settled_mv)]
+        found += [(f"{node}_phi1_v", value) for node, value in self.nodes_v.items()]
         if not self.reason:
-            found += [("settle_dark_ns", self.settle_dark_ns), ("settle_full_ns", self.settle_full_ns),
-                      ("idd_dark_ua", self.idd_dark_ua), ("idd_full_ua", self.idd_full_ua)]
-            if self.gain_error_pct is not None:
-                found.append(("gain_error_pct", self.gain_error_pct))
-            found += [("settle_ns", self.settle_ns), ("idd_ua", self.idd_ua)]
-        return [f"{name} = {value:.6g}" for name, value in found]
+            found += [("gain_error_end_pct", self.gain_error_end_pct),
+                      ("gain_error_settled_pct", self.gain_error_settled_pct),
+                      ("gain_error_pct", self.gain_error_pct),
+                      ("settle_dark_ns", self.settle_dark_ns), ("settle_full_ns", self.settle_full_ns),
+                      ("settle_ns", self.settle_ns),
+                      ("idd_dark_ua", self.idd_dark_ua), ("idd_full_ua", self.idd_full_ua), ("idd_ua", self.idd_ua),
+                      ("dark_drift_mv_per_us", self.dark_drift_mv_per_us),
+                      ("sink_headroom_mv", self.sink_headroom_mv)]
+        return [f"{name} = {value:.6g}" for name, value in found if value is not None]
 
     def notes(self):
-        notes = [self.reason] if self.reason else []
-        if not self.reason and self.gain_error_pct is None:
+        if self.reason:
+            return [self.reason]
+        notes = []
+        if self.gain_error_end_pct is None or self.gain_error_settled_pct is None:
             notes.append("the output moved the same way as the column, so there is no gain error")
+        for period, value in (("dark", self.settle_dark_ns), ("full-scale", self.settle_full_ns)):
+            if value is None:
+                notes.append(f"the {period} output never left the settling band, so there is no settling time")
         return notes
 
 
 def step_bench(wave, times):
     period = times["period"]
     dark, full = times["dark_start"], times["full_start"]
+    long_dark, long_full = times["long_dark_start"], times["long_full_start"]
 
     dvcol = column_step(wave, times, full) - column_step(wave, times, dark)
     dvout = (value_at(wave, "v(out)", full + times["reset_at"])
              - value_at(wave, "v(out)", dark + times["reset_at"]))
+
+    # settled values at the end of the long phi2 repeats
+    long_times = dict(times, reset_at=times["long_reset_at"])
+    dvcol_settled = column_step(wave, long_times, long_full) - column_step(wave, long_times, long_dark)
+    dvout_settled = (value_at(wave, "v(out)", long_full + times["long_reset_at"])
+                     - value_at(wave, "v(out)", long_dark + times["long_reset_at"]))
+
     settles = [settle_time(wave, start + times["phi2_start"], start + times["long_reset_at"])
-               for start in (times["long_dark_start"], times["long_full_start"])]
+               for start in (long_dark, long_full)]
     currents = [supply_current(wave, start, period) for start in (dark, full)]
+    dark_drift = drift(wave, "v(col)", long_dark + times["phi2_start"] + DRIFT_SKIP, long_dark + times["long_reset_at"])
+    headroom = sink_headroom(wave, full, full + period)
+    nodes = {name[len("v(xdut."):-1]: value_at(wave, name, full + times["az_end_at"]) for name in PROBES}
+    nodes["out"] = value_at(wave, "v(out)", full + times["az_end_at"])
 
     reason = ""
-    if not step_in_range(dvcol):
-        reason = f"the column step of {dvcol * 1e3:.2f} mV is more than {STEP_TOLERANCE:.0%} from full scale"
+    for label, step in (("column step", dvcol), ("column step of the long repeats", dvcol_settled)):
+        if not step_in_range(step):
+            reason = f"the {label} of {step * 1e3:.2f} mV is more than {STEP_TOLERANCE:.0%} from full scale"
+            break
     return StepResult(
         col_dark_v=value_at(wave, "v(col)", dark + times["signal_at"]),
         dvcol_mv=dvcol * 1e3,
         dvout_mv=dvout * 1e3,
-        gain_error_pct=gain_error_pct(dvout, dvcol),
-        settle_dark_ns=settles[0] * 1e9,
-        settle_full_ns=settles[1] * 1e9,
+        dvcol_settled_mv=dvcol_settled * 1e3,
+        dvout_settled_mv=dvout_settled * 1e3,
+        gain_error_end_pct=gain_error_pct(dvout, dvcol),
+        gain_error_settled_pct=gain_error_pct(dvout_settled, dvcol_settled),
+        settle_dark_ns=None if settles[0] is None else settles[0] * 1e9,
+        settle_full_ns=None if settles[1] is None else settles[1] * 1e9,
         idd_dark_ua=currents[0] * 1e6,
         idd_full_ua=currents[1] * 1e6,
+        dark_drift_mv_per_us=dark_drift * 1e-3,
+        sink_headroom_mv=headroom * 1e3,
+        nodes_v=nodes,
         reason=reason,
     )
 
 
 def step_folder(folder):
     folder = Path(folder)
-    return step_bench(read_wave(folder / "step_wave.txt"), read_values(folder / "step_times.txt"))
+    return step_bench(read_wave(folder / "step_wave.txt", WAVE_COLUMNS + PROBES),
+                      read_values(folder / "step_times.txt"))

@@ -1,5 +1,5 @@
 * ==================================================================
-* pixel3t.spice  3T pixel on SKY130 core devices
+* pixel3t.spice  3T pixels on SKY130 core devices
 * ==================================================================
 
 * The photocurrent is photo amperes per volt on light, so the bench
@@ -7,6 +7,16 @@
 * The reset drain vrst sits 0.8 V below the 1.8 V reset gate, so the
 * reset is nearly hard. After a full-scale period the reset level came
 * out 16 mV low at ss_hot, where a soft reset from vpix left it 305 mV low.
+
+* ------------------------------------------------------------------
+* Pixel of the slice and array benches
+* ------------------------------------------------------------------
+
+* The photodiode junction is a linear capacitor, because the kit's
+* junction leaks enough to move the column during the 5 us phi2 that
+* settle_ns reads. Cdiode is the junction's capacitance at the dark
+* level (1.00 V reverse) at tt, 27 C, which benches/pixel.sp prints as
+* junction_ff.
 .subckt pixel3t col light vpix vrst rst_pix sel_pix vss photo=1n
 
 * reset, follower, select
@@ -15,12 +25,29 @@ Xfollow vpix pd      sf  vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.35
 Xselect sf   sel_pix col vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.15
 
 * photodiode and storage
-* The junction below leaks about 13 pA at ss, 85 C and 0.7 V, which
-* moves a bare photodiode node about 1 mV/us and spoils the settled
-* value of the 5 us phi2. The MIM storage node brings that down to
-* about 0.1 mV/us.
-Xdiode  vss pd sky130_fd_pr__photodiode area=10 perim=12.6
+Cdiode  pd  vss 8.84f
 Xstore  pd  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Gphoto  pd  vss light vss {photo}
 
 .ends pixel3t
+
+* ------------------------------------------------------------------
+* Pixel on the kit's photodiode junction
+* ------------------------------------------------------------------
+
+* The junction leaks about 13 pA at ss, 85 C and 0.7 V, which moves a
+* bare photodiode node about 1 mV/us. The MIM storage node brings that
+* down to about 0.1 mV/us.
+.subckt pixel3t_junction col light vpix vrst rst_pix sel_pix vss photo=1n
+
+* reset, follower, select
+Xreset  vrst rst_pix pd  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xfollow vpix pd      sf  vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.35
+Xselect sf   sel_pix col vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.15
+
+* photodiode and storage
+Xdiode  vss pd sky130_fd_pr__photodiode area=10 perim=12.6
+Xstore  pd  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Gphoto  pd  vss light vss {photo}
+
+.ends pixel3t_junction

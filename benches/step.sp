@@ -33,8 +33,10 @@ Ccol  col  0 500f
 * Pixel
 * ------------------------------------------------------------------
 
-Xpixel col light vpix vrst rst_pix sel_pix vss pixel3t photo={iph}
-Vsel   sel_pix 0 {vpix}
+* Vcolumn carries the sink's drain current from the pixel into the line.
+Xpixel  col_pixel light vpix vrst rst_pix sel_pix vss pixel3t photo={iph}
+Vcolumn col_pixel col 0
+Vsel    sel_pix 0 {vpix}
 
 * Reset is asserted early in phi2, so the column rises in phi2.
 Vreset rst_pix 0 PWL(
@@ -146,6 +148,10 @@ Xdut col out vref vbp vbn vcp vcn phi1 phi1_b phi1e phi1e_b phi2 phi2_b rst rst_
 set wr_singlescale
 set wr_vecnames
 
+* Xrefn is a unit of the column sink at the same gate voltage and
+* current density, so its saturation voltage stands for the sink's.
+save all @m.xrefn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
 * photocurrent trim
 * The full-scale step is trimmed on the first five periods by a secant
 * search from zero, because reset lag and the follower make the step
@@ -178,12 +184,14 @@ end
 alterparam iph = $photo
 reset
 tran 0.2n 17u 0 2n
-wrdata step_wave.txt v(out) v(col) i(vdd) i(vpix) i(vrst) i(vref)
+let vdsat_sink = @m.xrefn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+wrdata step_wave.txt v(out) v(col) i(vdd) i(vcolumn) i(vref) vdsat_sink v(xdut.x) v(xdut.gn) v(xdut.gp)
 echo "period          = 1e-6"      > step_times.txt
 echo "dark_start      = 3e-6"      >> step_times.txt
 echo "full_start      = 4e-6"      >> step_times.txt
 echo "long_dark_start = 6e-6"      >> step_times.txt
 echo "long_full_start = 11.5e-6"   >> step_times.txt
+echo "az_end_at       = 464e-9"    >> step_times.txt
 echo "signal_at       = 469e-9"    >> step_times.txt
 echo "phi2_start      = 480e-9"    >> step_times.txt
 echo "reset_at        = 989e-9"    >> step_times.txt

@@ -4,6 +4,7 @@
 
 import re
 
+import numpy as np
 import pytest
 
 from bedcol import config as config_file, measure
@@ -11,6 +12,7 @@ from bedcol import config as config_file, measure
 from conftest import ROOT
 
 DECK = (ROOT / "benches" / "step.sp").read_text()
+NS = 1e-9
 
 
 def _param(name):
@@ -23,10 +25,13 @@ def _device(name):
     return words[4], float(sizes["w"]), float(sizes["l"])
 
 
-def _points(source):
+def _wave(source):
+    """A phase source as (times in ns, levels in units of its high level)."""
     body = re.search(rf"(?ms)^{source} .*?PWL\((.*?)\)", DECK)[1]
     words = body.replace("+", " ").split()
-    return {round(float(time.rstrip("n"))) for time in words[0::2] if time != "0"}
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    levels = [0.0 if word == "0" else 1.0 for word in words[1::2]]
+    return np.array(times), np.array(levels)
 
 
 def _times():
@@ -34,35 +39,89 @@ def _times():
     return {name: float(value) for name, value in lines if not value.startswith("$")}
 
 
+def _falls_within(source, when, reach=2.0):
+    """True where the source is high at when and starts to fall within reach ns after it."""
+    times, levels = _wave(source)
+    level = np.interp(when, times, levels)
+    later = np.interp(when + reach, times, levels)
+    return level == 1.0 and later < 1.0
+
+
+def edge_errors(times):
+    """Each bench time that is not on the phase edge it names."""
+    errors = []
+    starts = {"dark_start": "reset_at", "full_start": "reset_at",
+              "long_dark_start": "long_reset_at", "long_full_start": "long_reset_at"}
+    for key, end in starts.items():
+        start = times[key] / NS
+        checks = [("az_end_at", "Vphi1e", start + times["az_end_at"] / NS),
+                  ("signal_at", "Vphi1", start + times["signal_at"] / NS),
+                  (end, "Vphi2", start + times[end] / NS)]
+        for name, source, when in checks:
+            if not _falls_within(source, when):
+                errors.append(f"{name} of {key} is not at the end of {source}")
+        phi2 = start + times["phi2_start"] / NS
+        wave_times, levels = _wave("Vphi2")
+        if not (np.interp(phi2, wave_times, levels) == 0.0 and np.interp(phi2 + 2, wave_times, levels) == 1.0):
+            errors.append(f"phi2_start of {key} is not at the rise of Vphi2")
+    return errors
+
+
 @pytest.fixture(scope="module")
 def sky130():
     return config_file.load(ROOT / "configs" / "sky130.toml")
 
+
+# ------------------------------------------------------------------
+# Levels and bias mirror
+# ------------------------------------------------------------------
 
 def test_bias_levels_follow_the_configuration(sky130):
     assert _param("vref_v") == sky130.bias["vref"]
     assert _param("ibias_ua") == sky130.bias["ibias_ua"]
 
 
-def test_reference_devices_match_the_slice(sky130):
+def test_reference_devices_are_units_of_the_slice_devices(sky130):
     kit = sky130.kit["devices"]
-    model, _, length = _device("Xrefp")
-    assert (model, length) == (kit[sky130.sizes["inv_p"]["model"]]["spice"], sky130.sizes["inv_p"]["l"])
-    model, _, length = _device("Xrefn")
-    assert (model, length) == (kit[sky130.sizes["src_col"]["model"]]["spice"], sky130.sizes["src_col"]["l"])
+    for reference, role in (("Xrefp", "inv_p"), ("Xrefn", "src_col")):
+        size = sky130.sizes[role]
+        assert _device(reference) == (kit[size["model"]]["spice"], size["w"], size["l"]), reference
 
 
-def test_times_file_matches_the_phases():
+@pytest.mark.parametrize("role", ["inv_p", "src_col"])
+def test_mirror_ratio_is_eight_or_more(sky130, role):
+    assert sky130.sizes[role]["fingers"] >= 8
+
+
+def test_stated_finger_counts_follow_the_configuration(sky130):
+    stated = re.search(r"inverter PMOS is (\d+)\s*\n\* fingers and its column source (\d+) fingers", DECK)
+    assert stated, "the bias block no longer states its mirror ratios"
+    assert int(stated[1]) == sky130.sizes["inv_p"]["fingers"]
+    assert int(stated[2]) == sky130.sizes["src_col"]["fingers"]
+
+
+# ------------------------------------------------------------------
+# Times
+# ------------------------------------------------------------------
+
+def test_times_file_names_every_time():
+    assert set(measure.TIME_KEYS) <= set(_times())
+
+
+def test_times_sit_on_their_phase_edges():
+    assert edge_errors(_times()) == []
+
+
+@pytest.mark.parametrize("key, value", [("reset_at", 481e-9), ("signal_at", 1e-9), ("az_end_at", 469e-9),
+                                        ("phi2_start", 470e-9)])
+def test_time_on_the_wrong_edge_is_found(key, value):
+    assert edge_errors(dict(_times(), **{key: value}))
+
+
+def test_light_falls_before_the_full_scale_periods_only():
     times = _times()
-    assert set(measure.TIME_KEYS) <= set(times)
-    phi1, phi2, light = _points("Vphi1"), _points("Vphi2"), _points("Vlight")
-    for key, end in (("dark_start", "reset_at"), ("full_start", "reset_at"),
-                     ("long_dark_start", "long_reset_at"), ("long_full_start", "long_reset_at")):
-        start = times[key] * 1e9
-        assert round(start + times["signal_at"] * 1e9) in phi1
-        assert round(start + times["phi2_start"] * 1e9) in phi2
-        assert round(start + times[end] * 1e9) in phi2
+    light, _ = _wave("Vlight")
     for key in ("full_start", "long_full_start"):
-        assert round(times[key] * 1e9) - 1 in light
-    dark = times["dark_start"] * 1e9
-    assert not any(dark - 20 < point < dark + times["reset_at"] * 1e9 + 1 for point in light)
+        assert round(times[key] / NS) - 1 in {round(point) for point in light}
+    dark = times["dark_start"] / NS
+    assert not any(dark - 20 < point < dark + times["reset_at"] / NS + 1 for point in light)
