@@ -7,8 +7,9 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 CONFIG  ?= configs/sky130.toml
 KITS    := sky130 sg13g2
+JOBS    ?= $(shell nproc)
 
-.PHONY: all build test signoff check clean
+.PHONY: all build test signoff check crossings clean
 
 all: build
 
@@ -50,6 +51,13 @@ signoff: build
 	done; exit $$status
 
 check: build test signoff
+
+# ------------------------------------------------------------------
+# Studies outside CI
+# ------------------------------------------------------------------
+
+crossings: build
+	$(BIN)/python -m bedcol.crossings signoff/colamp_sky130_crossings.toml -j $(JOBS) --doc doc/crossings.md
 
 clean:
 	rm -rf build

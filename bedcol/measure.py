@@ -23,6 +23,7 @@ DRIFT_SKIP     = 500e-9      # the drift is read from the end of the settling wi
 # reference device, a unit of the sink at the same gate voltage and current density.
 WAVE_COLUMNS = ("time", "v(out)", "v(col)", "i(vdd)", "i(vcolumn)", "i(vref)", "vdsat_sink")
 PROBES = ("v(xdut.x)", "v(xdut.gn)", "v(xdut.gp)")
+PIXEL_COLUMNS = ("v(xpixel.pd)", "v(col_kit)", "v(xkit.pd)")
 TIME_KEYS = ("period", "dark_start", "full_start", "long_dark_start", "long_full_start",
              "az_end_at", "signal_at", "phi2_start", "reset_at", "long_reset_at")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -217,6 +218,7 @@ class StepResult:
     dark_drift_mv_per_us: float
     sink_headroom_mv: float
     nodes_v: dict
+    pixel: dict
     reason: str = ""
 
     @property
@@ -236,6 +238,7 @@ class StepResult:
         found = [("col_dark_v", self.col_dark_v), ("dvcol_mv", self.dvcol_mv), ("dvout_mv", self.dvout_mv),
                  ("dvcol_settled_mv", self.dvcol_settled_mv), ("dvout_settled_mv", self.dvout_settled_mv)]
         found += [(f"{node}_phi1_v", value) for node, value in self.nodes_v.items()]
+        found += list(self.pixel.items())
         if not self.reason:
             found += [("gain_error_end_pct", self.gain_error_end_pct),
                       ("gain_error_settled_pct", self.gain_error_settled_pct),
@@ -259,7 +262,26 @@ class StepResult:
         return notes
 
 
-def step_bench(wave, times):
+def pixel_figures(wave, times, junction_ff):
+    """Levels and dark drift of the bench pixel beside those of the kit-junction pixel."""
+    dark, full, long_dark = times["dark_start"], times["full_start"], times["long_dark_start"]
+    kit_times = dict(times)
+    figures = {
+        "pd_dark_v":     value_at(wave, "v(xpixel.pd)", dark + times["signal_at"]),
+        "col_full_v":    value_at(wave, "v(col)", full + times["signal_at"]),
+        "pd_dark_kit_v": value_at(wave, "v(xkit.pd)", dark + times["signal_at"]),
+        "col_dark_kit_v": value_at(wave, "v(col_kit)", dark + times["signal_at"]),
+        "col_full_kit_v": value_at(wave, "v(col_kit)", full + times["signal_at"]),
+    }
+    kit = Wave(wave.time, {"v(col)": wave["v(col_kit)"]})
+    figures["dvcol_kit_mv"] = 1e3 * (column_step(kit, kit_times, full) - column_step(kit, kit_times, dark))
+    window = (long_dark + times["phi2_start"] + DRIFT_SKIP, long_dark + times["long_reset_at"])
+    figures["dark_drift_kit_mv_per_us"] = drift(wave, "v(col_kit)", *window) * 1e-3
+    figures["junction_ff"] = junction_ff
+    return figures
+
+
+def step_bench(wave, times, junction_ff):
     period = times["period"]
     dark, full = times["dark_start"], times["full_start"]
     long_dark, long_full = times["long_dark_start"], times["long_full_start"]
@@ -302,11 +324,13 @@ def step_bench(wave, times):
         dark_drift_mv_per_us=dark_drift * 1e-3,
         sink_headroom_mv=headroom * 1e3,
         nodes_v=nodes,
+        pixel=pixel_figures(wave, times, junction_ff),
         reason=reason,
     )
 
 
 def step_folder(folder):
     folder = Path(folder)
-    return step_bench(read_wave(folder / "step_wave.txt", WAVE_COLUMNS + PROBES),
-                      read_values(folder / "step_times.txt"))
+    junction = read_values(folder / "step_pixel.txt", ("junction_ff",))["junction_ff"]
+    return step_bench(read_wave(folder / "step_wave.txt", WAVE_COLUMNS + PROBES + PIXEL_COLUMNS),
+                      read_values(folder / "step_times.txt"), junction)

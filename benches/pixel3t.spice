@@ -15,7 +15,7 @@
 * The photodiode junction is a linear capacitor, because the kit's
 * junction leaks enough to move the column during the 5 us phi2 that
 * settle_ns reads. Cdiode is the junction's capacitance at the dark
-* level (1.00 V reverse) at tt, 27 C, which benches/pixel.sp prints as
+* level (1.00 V reverse) at tt, 27 C, which benches/step.sp prints as
 * junction_ff.
 .subckt pixel3t col light vpix vrst rst_pix sel_pix vss photo=1n
 

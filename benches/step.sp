@@ -38,6 +38,28 @@ Xpixel  col_pixel light vpix vrst rst_pix sel_pix vss pixel3t photo={iph}
 Vcolumn col_pixel col 0
 Vsel    sel_pix 0 {vpix}
 
+* A pixel on the kit's photodiode junction drives a column line of its
+* own with the same timing and photocurrent, beside the bench pixel,
+* so that the linear capacitor is shown to stand for the junction. Its
+* sink has its own reference branch, fed from the pixel supply, so
+* that it neither loads vbn nor counts in the supply current.
+Xkit     col_kit light vpix vrst rst_pix sel_pix vss pixel3t_junction photo={iph}
+Ckit     col_kit 0 500f
+Ibiaskit vpix vbn_kit {ibias_ua*1u}
+Xrefkit  vbn_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_0 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_1 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_2 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_3 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_4 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_5 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_6 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_7 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+
+* junction alone, biased at the kit pixel's dark level after the run
+Vjunction pdj 0 dc 1.0 ac 1
+Xjunction vss pdj sky130_fd_pr__photodiode area=10 perim=12.6
+
 * Reset is asserted early in phi2, so the column rises in phi2.
 Vreset rst_pix 0 PWL(
 + 0 {vpix}  10n {vpix}  11n 0
@@ -185,7 +207,8 @@ alterparam iph = $photo
 reset
 tran 0.2n 17u 0 2n
 let vdsat_sink = @m.xrefn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-wrdata step_wave.txt v(out) v(col) i(vdd) i(vcolumn) i(vref) vdsat_sink v(xdut.x) v(xdut.gn) v(xdut.gp)
+wrdata step_wave.txt v(out) v(col) i(vdd) i(vcolumn) i(vref) vdsat_sink v(xdut.x) v(xdut.gn) v(xdut.gp) v(xpixel.pd) v(col_kit) v(xkit.pd)
+meas tran pd_dark_kit find v(xkit.pd) at=3469n
 echo "period          = 1e-6"      > step_times.txt
 echo "dark_start      = 3e-6"      >> step_times.txt
 echo "full_start      = 4e-6"      >> step_times.txt
@@ -197,6 +220,12 @@ echo "phi2_start      = 480e-9"    >> step_times.txt
 echo "reset_at        = 989e-9"    >> step_times.txt
 echo "long_reset_at   = 5489e-9"   >> step_times.txt
 echo "photo_a         = $photo"    >> step_times.txt
+
+* junction capacitance at the dark level, from a 1 kHz small signal
+alter vjunction dc = $&pd_dark_kit
+ac lin 1 1k 1k
+let junction = 1e15 * abs(imag(i(vjunction))) / (2 * pi * 1k)
+echo "junction_ff     = $&junction" > step_pixel.txt
 .endc
 
 .end

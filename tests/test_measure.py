@@ -86,6 +86,9 @@ def run(gain=2.0, gain_settled=None, dvcol=STEP, dark_step=0.0, tau_dark=40e-9, 
         "v(xdut.gn)": np.full_like(TIME, 0.50),
         "v(xdut.gp)": np.full_like(TIME, 0.62),
         "i(vpix)":    np.full_like(TIME, -0.7e-6),
+        "v(xpixel.pd)": col + 0.6,
+        "v(col_kit)": col - 0.001,
+        "v(xkit.pd)": col + 0.599,
     }
 
 
@@ -96,6 +99,7 @@ def write_run(folder, columns, times=TIMES):
     lines += [" " + " ".join(f"{value: .10e}" for value in row) for row in rows]
     (folder / "step_wave.txt").write_text("\n".join(lines) + "\n")
     (folder / "step_times.txt").write_text("".join(f"{key} = {value}\n" for key, value in times.items()))
+    (folder / "step_pixel.txt").write_text("junction_ff = 8.84\n")
     return folder
 
 
@@ -337,6 +341,27 @@ def test_headroom_takes_the_saturation_voltage_where_the_column_is_lowest(tmp_pa
     columns["vdsat_sink"][signal] = 0.12
     result = measure.step_folder(write_run(tmp_path, columns))
     assert result.sink_headroom_mv == pytest.approx((DARK - STEP - 0.12) * 1e3, abs=1e-6)
+
+
+def test_kit_pixel_is_printed_beside_the_bench_pixel(tmp_path):
+    columns = run(dark_step=0.010)
+    phi2 = TIMES["long_dark_start"] + TIMES["phi2_start"]
+    window = (TIME >= phi2) & (TIME < TIMES["long_full_start"])
+    columns["v(col_kit)"][window] -= 0.1e-3 * (TIME[window] - phi2) / 1e-6
+    lines = figures(measure.step_folder(write_run(tmp_path, columns)))
+    assert float(lines["col_dark_kit_v"]) == pytest.approx(DARK - 0.011, abs=1e-6)
+    assert float(lines["col_full_kit_v"]) == pytest.approx(DARK - STEP - 0.011, abs=1e-6)
+    assert float(lines["dvcol_kit_mv"]) == pytest.approx(150, abs=1e-3)
+    assert float(lines["dark_drift_kit_mv_per_us"]) == pytest.approx(0.1, rel=1e-3)
+    assert float(lines["dark_drift_mv_per_us"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(lines["junction_ff"]) == pytest.approx(8.84)
+
+
+def test_missing_junction_capacitance_fails(tmp_path):
+    write_run(tmp_path, run())
+    (tmp_path / "step_pixel.txt").write_text("")
+    with pytest.raises(measure.MeasureError, match="missing junction_ff"):
+        measure.step_folder(tmp_path)
 
 
 def test_node_levels_at_the_end_of_auto_zero(tmp_path):
