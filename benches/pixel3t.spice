@@ -4,9 +4,10 @@
 
 * The photocurrent is photo amperes per volt on light, so the bench
 * sets its timing with light and its size with photo.
-* The reset drain vrst sits 0.8 V below the 1.8 V reset gate, so the
-* reset is nearly hard. After a full-scale period the reset level came
-* out 16 mV low at ss_hot, where a soft reset from vpix left it 305 mV low.
+* The reset device is a PMOS from vrst, which the bench holds 0.3 V
+* below the pixel supply that turns its gate off, so the photodiode is
+* reset hard to vrst at every corner and no reset lag carries over from
+* a bright period. Reset is asserted low.
 
 * ------------------------------------------------------------------
 * Pixel of the slice and array benches
@@ -15,17 +16,17 @@
 * The photodiode junction is a linear capacitor, because the kit's
 * junction leaks enough to move the column during the 5 us phi2 that
 * settle_ns reads. Cdiode is the junction's capacitance at the dark
-* level (1.00 V reverse) at tt, 27 C, which benches/step.sp prints as
+* level (1.50 V reverse) at tt, 27 C, which benches/step.sp prints as
 * junction_ff.
 .subckt pixel3t col light vpix vrst rst_pix sel_pix vss photo=1n
 
 * reset, follower, select
-Xreset  vrst rst_pix pd  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xreset  pd   rst_pix vrst vpix sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 Xfollow vpix pd      sf  vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.35
 Xselect sf   sel_pix col vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.15
 
 * photodiode and storage
-Cdiode  pd  vss 8.84f
+Cdiode  pd  vss 8.31f
 Xstore  pd  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Gphoto  pd  vss light vss {photo}
 
@@ -41,7 +42,7 @@ Gphoto  pd  vss light vss {photo}
 .subckt pixel3t_junction col light vpix vrst rst_pix sel_pix vss photo=1n
 
 * reset, follower, select
-Xreset  vrst rst_pix pd  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xreset  pd   rst_pix vrst vpix sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 Xfollow vpix pd      sf  vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.35
 Xselect sf   sel_pix col vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.15
 

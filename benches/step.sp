@@ -12,7 +12,7 @@ col_slice step response from a 3T pixel
 * ibias_ua and vref_v follow [bias] of configs/sky130.toml.
 .param vdd      = 1.2
 .param vpix     = 1.8
-.param vrst     = 1.0
+.param vrst     = {vpix - 0.3}
 .param vref_v   = 0.60
 .param ibias_ua = 0.10
 .param iph      = 2.5u
@@ -57,20 +57,20 @@ Xkit_6 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 Xkit_7 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 
 * junction alone, biased at the kit pixel's dark level after the run
-Vjunction pdj 0 dc 1.0 ac 1
+Vjunction pdj 0 dc 1.5 ac 1
 Xjunction vss pdj sky130_fd_pr__photodiode area=10 perim=12.6
 
-* Reset is asserted early in phi2, so the column rises in phi2.
+* Reset is asserted low early in phi2, so the column rises in phi2.
 Vreset rst_pix 0 PWL(
-+ 0 {vpix}  10n {vpix}  11n 0
-+ 480n 0  481n {vpix}  495n {vpix}  496n 0
-+ 1480n 0  1481n {vpix}  1495n {vpix}  1496n 0
-+ 2480n 0  2481n {vpix}  2495n {vpix}  2496n 0
-+ 3480n 0  3481n {vpix}  3495n {vpix}  3496n 0
-+ 4480n 0  4481n {vpix}  4495n {vpix}  4496n 0
-+ 5480n 0  5481n {vpix}  5495n {vpix}  5496n 0
-+ 6480n 0  6481n {vpix}  6495n {vpix}  6496n 0
-+ 11980n 0  11981n {vpix}  11995n {vpix}  11996n 0 )
++ 0 0  10n 0  11n {vpix}
++ 480n {vpix}  481n 0  495n 0  496n {vpix}
++ 1480n {vpix}  1481n 0  1495n 0  1496n {vpix}
++ 2480n {vpix}  2481n 0  2495n 0  2496n {vpix}
++ 3480n {vpix}  3481n 0  3495n 0  3496n {vpix}
++ 4480n {vpix}  4481n 0  4495n 0  4496n {vpix}
++ 5480n {vpix}  5481n 0  5495n 0  5496n {vpix}
++ 6480n {vpix}  6481n 0  6495n 0  6496n {vpix}
++ 11980n {vpix}  11981n 0  11995n 0  11996n {vpix} )
 
 * Light falls on the pixel in the gap before each full-scale period,
 * so the column falls at the start of phi1 as it does when a new row is
