@@ -3,6 +3,7 @@
 # ==================================================================
 
 import argparse
+import json
 import re
 import shlex
 import subprocess
@@ -36,11 +37,12 @@ class Case:
     def name(self):
         return "_".join([self.corner] + [f"{key}{value}" for key, value in self.at])
 
-    def command(self, config, bench, out):
+    def command(self, config, bench, out, wanted):
+        """Every setting is given, so that rows with settings of their own run here too."""
         words = ["signoff", "sim", str(config), bench, "--corner", self.corner, "--samples", "0",
                  "-j", "1", "--out", str(out)]
-        for key, value in self.at:
-            words += ["--at", f"{key}={value}"]
+        for key, value in sorted(wanted.items()):
+            words += ["--at", f"{key}={value:g}"]
         return words
 
 
@@ -49,6 +51,7 @@ def _sweep(group, corner, name, values, **fixed):
 
 
 COLD = (-40, -20, 0, 27)
+BENCH_DEFAULTS = {"vpix": 1.8}    # the pixel supply of benches/step.sp
 
 CASES = (
     [Case("locked corners", corner) for corner in ("tt", "ss_hot", "ff_cold")]
@@ -88,9 +91,9 @@ class Row:
         return " and ".join(bounds)
 
 
-def load_rows(config, bench):
-    """The spec rows of a signoff configuration and its includes whose figure the bench prints."""
-    rows, seen, pending = [], set(), [Path(config)]
+def _tables(config):
+    """Every table of a signoff configuration and of the files it includes."""
+    found, seen, pending = [], set(), [Path(config)]
     while pending:
         path = pending.pop()
         if path in seen:
@@ -103,8 +106,15 @@ def load_rows(config, bench):
         except tomllib.TOMLDecodeError as error:
             raise CrossingError(f"{path}: not a valid TOML file ({error})") from None
         include = data.get("include", [])
-        for name in [include] if isinstance(include, str) else include:
-            pending.append(Path(name))
+        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+        found.append((path, data))
+    return found
+
+
+def load_rows(config, bench):
+    """The spec rows of a signoff configuration and its includes whose figure the bench prints."""
+    rows = []
+    for path, data in _tables(config):
         for spec in data.get("spec", []):
             figure = spec.get("figure", "")
             if not figure.startswith(f"{bench}.") or "cell" in spec:
@@ -121,6 +131,17 @@ def load_rows(config, bench):
     for row in sorted(rows, key=lambda row: row.name):
         unique.setdefault((row.figure, row.low, row.high, row.stretch), row)
     return sorted(unique.values(), key=lambda row: row.name)
+
+
+def load_corners(config):
+    """Temperature and supply of every corner of a signoff configuration and its includes."""
+    corners = {}
+    for path, data in _tables(config):
+        for corner in data.get("corner", []):
+            if not {"name", "temp", "vdd"} <= set(corner):
+                raise CrossingError(f"{path}: corner {corner.get('name')} lacks its temp or vdd")
+            corners[corner["name"]] = {"temp": float(corner["temp"]), "vdd": float(corner["vdd"])}
+    return corners
 
 
 def read_figures(text):
@@ -200,13 +221,53 @@ class Result:
     error: str = ""
 
 
-def collect(case, command, out, bench, returncode):
-    folders = sorted((out / "spec" / bench).glob("*/")) if (out / "spec" / bench).is_dir() else []
-    if len(folders) != 1:
-        return Result(case, command, {}, [], f"{len(folders)} run folders in {out}, signoff sim exited {returncode}")
-    log = folders[0] / "post.log"
+STANDARD = {"cap", "corner", "hbt", "process", "res", "seed", "temp", "vdd"}
+
+
+def expected_conditions(case, corners):
+    """The temperature, supply and parameters that the case's own run folder must show."""
+    if case.corner not in corners:
+        raise CrossingError(f"case {case.name}: no corner {case.corner} in the configuration")
+    wanted = dict(BENCH_DEFAULTS, **corners[case.corner])
+    wanted.update({key: float(value) for key, value in case.at})
+    return wanted
+
+
+def matches(conditions, wanted):
+    """True where a run's conditions are exactly the wanted ones, with no parameter besides."""
+    try:
+        values = {key: float(value) for key, value in conditions.items() if key not in STANDARD - {"temp", "vdd"}}
+    except ValueError:
+        return False
+    if set(values) != set(wanted):
+        return False
+    return all(abs(values[key] - wanted[key]) < 1e-9 for key in wanted)
+
+
+def collect(case, command, out, bench, returncode, corners):
+    """The figures of the case's own run folder. Rows with settings of their own add run
+    folders of other conditions, which are left out."""
+    root = out / "spec" / bench
+    folders = sorted(path for path in root.glob("*") if path.is_dir()) if root.is_dir() else []
+    if not folders:
+        return Result(case, command, {}, [], f"no run folder in {out}, signoff sim exited {returncode}")
+    wanted = expected_conditions(case, corners)
+    chosen = []
+    for folder in folders:
+        path = folder / "conditions.json"
+        if not path.is_file():
+            return Result(case, command, {}, [], f"no conditions.json in {folder}, signoff sim exited {returncode}")
+        try:
+            conditions = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            return Result(case, command, {}, [], f"{path}: not valid JSON ({error})")
+        if conditions.get("corner") == case.corner and matches(conditions, wanted):
+            chosen.append(folder)
+    if len(chosen) != 1:
+        return Result(case, command, {}, [], f"{len(chosen)} of {len(folders)} run folders in {out} are this case's")
+    log = chosen[0] / "post.log"
     if not log.is_file():
-        return Result(case, command, {}, [], f"no post.log in {folders[0]}, signoff sim exited {returncode}")
+        return Result(case, command, {}, [], f"no post.log in {chosen[0]}, signoff sim exited {returncode}")
     try:
         figures, notes = read_figures(log.read_text(errors="replace"))
     except CrossingError as error:
@@ -216,16 +277,16 @@ def collect(case, command, out, bench, returncode):
     return Result(case, command, figures, notes)
 
 
-def run_case(case, config, bench, root):
+def run_case(case, config, bench, root, corners):
     out = root / case.name
-    words = case.command(config, bench, out)
+    words = case.command(config, bench, out, expected_conditions(case, corners))
     done = subprocess.run(words, capture_output=True, text=True)
-    return collect(case, shlex.join(words), out, bench, done.returncode)
+    return collect(case, shlex.join(words), out, bench, done.returncode, corners)
 
 
-def run_all(cases, config, bench, root, jobs):
+def run_all(cases, config, bench, root, jobs, corners):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(lambda case: run_case(case, config, bench, root), cases))
+        return list(pool.map(lambda case: run_case(case, config, bench, root, corners), cases))
 
 
 # ------------------------------------------------------------------
@@ -300,13 +361,16 @@ def main(argv=None):
 
     try:
         rows = load_rows(arguments.config, arguments.bench)
+        corners = load_corners(arguments.config)
+        for case in CASES:
+            expected_conditions(case, corners)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
     root = Path(arguments.out)
     root.mkdir(parents=True, exist_ok=True)
     print(f"crossings: {len(CASES)} cases of {arguments.bench}, {arguments.jobs} at a time")
-    results = run_all(CASES, arguments.config, arguments.bench, root, arguments.jobs)
+    results = run_all(CASES, arguments.config, arguments.bench, root, arguments.jobs, corners)
 
     generator = ("make crossings (python -m bedcol.crossings " + " ".join(
         [arguments.config, "--bench", arguments.bench, "--out", arguments.out, "--doc", arguments.doc]) + ")")

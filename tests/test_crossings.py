@@ -2,6 +2,8 @@
 # test_crossings.py  Crossing study verdicts and run reading
 # ==================================================================
 
+import json
+
 import pytest
 
 from bedcol import crossings
@@ -107,27 +109,97 @@ def test_garbled_figure_line_fails():
         crossings.read_figures("gain_error_pct = 0.25\nsettle_ns = fast\n")
 
 
-def _folder(tmp_path, text=None):
-    run = tmp_path / "out" / "spec" / "step" / "tt"
+CORNERS = {"tt": {"temp": 27.0, "vdd": 1.2}}
+TT = {"corner": "tt", "process": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "seed": "",
+      "temp": "27", "vdd": "1.2", "vpix": "1.8"}
+
+
+def _folder(tmp_path, text=None, name="tt", **conditions):
+    run = tmp_path / "out" / "spec" / "step" / name
     run.mkdir(parents=True)
+    (run / "conditions.json").write_text(json.dumps(dict(TT, **conditions)))
     if text is not None:
         (run / "post.log").write_text(text)
     return tmp_path / "out"
 
 
+def _collect(out):
+    return crossings.collect(crossings.Case("g", "tt"), "cmd", out, "step", 0, CORNERS)
+
+
+def test_run_of_the_case_is_read(tmp_path):
+    result = _collect(_folder(tmp_path, "gain_error_pct = 0.3\n"))
+    assert not result.error
+    assert result.figures == {"gain_error_pct": 0.3}
+
+
+def test_run_folders_of_other_settings_are_left_out(tmp_path):
+    out = _folder(tmp_path, "gain_error_pct = 0.3\n")
+    _folder(tmp_path, "gain_error_pct = 9.0\n", name="tt_temp_-40", temp="-40")
+    assert _collect(out).figures == {"gain_error_pct": 0.3}
+
+
+@pytest.mark.parametrize("key, value", [("temp", "27.001"), ("vpix", "1.62"), ("vdd", "1.08")])
+def test_run_of_other_conditions_is_not_the_case(tmp_path, key, value):
+    result = _collect(_folder(tmp_path, "gain_error_pct = 0.3\n", **{key: value}))
+    assert result.error.startswith("0 of 1 run folders")
+
+
+def test_run_with_a_parameter_the_case_does_not_set_is_not_the_case(tmp_path):
+    result = _collect(_folder(tmp_path, "gain_error_pct = 0.3\n", cload="1p"))
+    assert result.error.startswith("0 of 1 run folders")
+
+
+def test_two_runs_of_the_case_fail(tmp_path):
+    out = _folder(tmp_path, "gain_error_pct = 0.3\n")
+    _folder(tmp_path, "gain_error_pct = 0.3\n", name="tt_again")
+    assert _collect(out).error.startswith("2 of 2 run folders")
+
+
 def test_run_without_a_post_log_fails(tmp_path):
-    result = crossings.collect(crossings.Case("g", "tt"), "cmd", _folder(tmp_path), "step", 1)
-    assert "no post.log" in result.error
+    assert "no post.log" in _collect(_folder(tmp_path)).error
+
+
+def test_run_without_conditions_fails(tmp_path):
+    out = _folder(tmp_path, "gain_error_pct = 0.3\n")
+    (out / "spec" / "step" / "tt" / "conditions.json").unlink()
+    assert "no conditions.json" in _collect(out).error
+
+
+def test_garbled_conditions_fail(tmp_path):
+    out = _folder(tmp_path, "gain_error_pct = 0.3\n")
+    (out / "spec" / "step" / "tt" / "conditions.json").write_text("{corner")
+    assert "not valid JSON" in _collect(out).error
 
 
 def test_run_without_a_folder_fails(tmp_path):
-    result = crossings.collect(crossings.Case("g", "tt"), "cmd", tmp_path / "none", "step", 2)
-    assert result.error.startswith("0 run folders")
+    assert _collect(tmp_path / "none").error.startswith("no run folder")
 
 
 def test_run_with_an_empty_post_log_fails(tmp_path):
-    result = crossings.collect(crossings.Case("g", "tt"), "cmd", _folder(tmp_path, ""), "step", 0)
-    assert "no figure" in result.error
+    assert "no figure" in _collect(_folder(tmp_path, "")).error
+
+
+def test_case_of_an_unknown_corner_fails():
+    with pytest.raises(crossings.CrossingError, match="no corner no_such_corner"):
+        crossings.expected_conditions(crossings.Case("g", "no_such_corner"), CORNERS)
+
+
+def test_command_sets_every_condition():
+    case = crossings.Case("g", "tt", (("temp", -40),))
+    words = case.command("x.toml", "step", "out", crossings.expected_conditions(case, CORNERS))
+    assert " ".join(words).endswith("--at temp=-40 --at vdd=1.2 --at vpix=1.8")
+
+
+def test_bench_default_pixel_supply_is_the_deck_s():
+    deck = (ROOT / "benches" / "step.sp").read_text()
+    assert f".param vpix     = {crossings.BENCH_DEFAULTS['vpix']:g}" in deck
+
+
+def test_every_case_has_a_corner_of_the_configuration():
+    corners = crossings.load_corners(ROOT / "signoff" / "colamp_sky130_crossings.toml")
+    for case in crossings.CASES:
+        crossings.expected_conditions(case, corners)
 
 
 def test_report_names_every_case_and_its_command(tmp_path):
