@@ -31,7 +31,8 @@ def _connections(topology):
     # role        drain  gate      source  body
     mos = {
         "sw_x":    ("x",   "phi1_b",  "vref", "vdd"),
-        "sw_az":   ("gn",  "phi1e",   "out",  "vss"),
+        "sw_az_n": ("gn",  "phi1e",   "out",  "vss"),
+        "sw_az_p": ("gn",  "phi1e_b", "out",  "vdd"),
         "sw_bp_n": ("gp",  "phi1",    "vbp",  "vss"),
         "sw_bp_p": ("gp",  "phi1_b",  "vbp",  "vdd"),
         "sw_rst":  ("fo",  "rst_b",   "vref", "vdd"),

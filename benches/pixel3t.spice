@@ -36,9 +36,9 @@ Gphoto  pd  vss light vss {photo}
 * Pixel on the kit's photodiode junction
 * ------------------------------------------------------------------
 
-* The junction leaks about 13 pA at ss, 85 C and 0.7 V, which moves a
-* bare photodiode node about 1 mV/us. The MIM storage node brings that
-* down to about 0.1 mV/us.
+* The junction's leakage moved this pixel's dark column 0.088 mV/us at
+* ss_hot and 0.115 mV/us at ff, 85 C, with the MIM storage node on the
+* photodiode (make crossings, doc/crossings.md).
 .subckt pixel3t_junction col light vpix vrst rst_pix sel_pix vss photo=1n
 
 * reset, follower, select

@@ -83,18 +83,49 @@ Vlight light 0 PWL(
 * Bias edge
 * ------------------------------------------------------------------
 
-* Every reference branch carries ibias. The slice's inverter PMOS is 12
-* fingers and its column source 8 fingers of the reference devices.
-Ibias  vdd vbn {ibias_ua*1u}
-Xrefn  vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkp vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xrefp  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
+* Every reference branch carries ibias. Each reference device is two
+* units in series, twice over in parallel, which keeps a unit's W/L at
+* four times its area, for matching. The slice's inverter PMOS is 12
+* fingers and its column source 8 fingers of the units.
+Ibias    vdd  vbn {ibias_ua*1u}
+Xrefn_0  vbn  vbn vrefn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_1  vrefn0 vbn vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_2  vbn  vbn vrefn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_3  vrefn1 vbn vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_0 vbp  vbn vsinkp0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_1 vsinkp0 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_2 vbp  vbn vsinkp1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_3 vsinkp1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefp_0  vbp  vbp vrefp0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_1  vrefp0 vbp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_2  vbp  vbp vrefp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_3  vrefp1 vbp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
 
 * cascode gates
-Xsinkc vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xcasp  vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
-Xsrcc  vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
-Xcasn  vcn vcn vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=8
+* Each cascode branch is four units in series, so it carries a quarter
+* of ibias at the current density of a single unit.
+Xsinkc_0 vcp    vbn vsinkc0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkc_1 vsinkc0 vbn vsinkc1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkc_2 vsinkc1 vbn vsinkc2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkc_3 vsinkc2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xcasp_0  vcp vcp vcasp0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
+Xcasp_1  vcasp0 vcp vcasp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
+Xcasp_2  vcasp1 vcp vcasp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
+Xcasp_3  vcasp2 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
+Xsrcc_0  vcn vbp vsrcc0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xsrcc_1  vsrcc0 vbp vsrcc1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xsrcc_2  vsrcc1 vbp vsrcc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xsrcc_3  vsrcc2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xcasn_0  vcn vcn vcasn0 vss sky130_fd_pr__nfet_01v8     w=0.42 l=8
+Xcasn_1  vcasn0 vcn vcasn1 vss sky130_fd_pr__nfet_01v8     w=0.42 l=8
+Xcasn_2  vcasn1 vcn vcasn2 vss sky130_fd_pr__nfet_01v8     w=0.42 l=8
+Xcasn_3  vcasn2 vcn vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=8
+
+* decoupling
+Xdecap_bp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+Xdecap_bn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+Xdecap_cp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+Xdecap_cn vcn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 
 * ------------------------------------------------------------------
 * Phases
@@ -170,9 +201,9 @@ Xdut col out vref vbp vbn vcp vcn phi1 phi1_b phi1e phi1e_b phi2 phi2_b rst rst_
 set wr_singlescale
 set wr_vecnames
 
-* Xrefn is a unit of the column sink at the same gate voltage and
-* current density, so its saturation voltage stands for the sink's.
-save all @m.xrefn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+* Xrefn_1, the lower unit of a reference pair, sees the sink's gate
+* and source voltages, so its saturation voltage stands for the sink's.
+save all @m.xrefn_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * photocurrent trim
 * The full-scale step is trimmed on the first five periods by a secant
@@ -206,7 +237,7 @@ end
 alterparam iph = $photo
 reset
 tran 0.2n 17u 0 2n
-let vdsat_sink = @m.xrefn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_sink = @m.xrefn_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 wrdata step_wave.txt v(out) v(col) i(vdd) i(vcolumn) i(vref) vdsat_sink v(xdut.x) v(xdut.gn) v(xdut.gp) v(xpixel.pd) v(col_kit) v(xkit.pd)
 meas tran pd_dark_kit find v(xkit.pd) at=3469n
 echo "period          = 1e-6"      > step_times.txt

@@ -56,7 +56,7 @@ def test_cs_must_be_twice_cf(capsys, tmp_path, monkeypatch, write_config):
 
 
 def test_size_below_model_minimum(write_config):
-    path = write_config(sw_az='{ model = "nfet_lvt", w = 0.42, l = 0.34 }')
+    path = write_config(sw_az_n='{ model = "nfet_lvt", w = 0.42, l = 0.34 }')
     with pytest.raises(BedcolError, match="below the model's minimum"):
         config_file.load(path)
 

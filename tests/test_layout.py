@@ -130,7 +130,7 @@ def test_capacitor_units_per_plate(drawn):
 
 
 def test_more_fingers_fold_into_rows(tmp_path, write_config):
-    path = write_config(sw_az='{ model = "nfet_lvt", w = 0.42, l = 0.35, fingers = 14 }')
+    path = write_config(sw_az_n='{ model = "nfet_lvt", w = 0.42, l = 0.35, fingers = 14 }')
     config, devices, layout = _draw(path, tmp_path)
     gates = _region(layout, config.kit["layers"]["poly"]) & _region(layout, config.kit["layers"]["diff"])
     assert gates.count() == sum(device.kind != "mim" for device in devices)

@@ -19,12 +19,6 @@ def _param(name):
     return float(re.search(rf"(?m)^\.param {name}\s*=\s*(\S+)", DECK)[1])
 
 
-def _device(name):
-    words = re.search(rf"(?m)^{name}\s+(.*)$", DECK)[1].split()
-    sizes = dict(word.split("=") for word in words if "=" in word)
-    return words[4], float(sizes["w"]), float(sizes["l"])
-
-
 def _wave(source):
     """A phase source as (times in ns, levels in units of its high level)."""
     body = re.search(rf"(?ms)^{source} .*?PWL\((.*?)\)", DECK)[1]
@@ -81,11 +75,31 @@ def test_bias_levels_follow_the_configuration(sky130):
     assert _param("ibias_ua") == sky130.bias["ibias_ua"]
 
 
-def test_reference_devices_are_units_of_the_slice_devices(sky130):
+def _reference(prefix):
+    """The units of a reference device: (model, w, l) of each, and its series pairs."""
+    lines = re.findall(rf"(?m)^{prefix}_\d+\s+(.*)$", DECK)
+    units = []
+    for line in lines:
+        words = line.split()
+        sizes = dict(word.split("=") for word in words if "=" in word)
+        units.append((words[:3], (words[4], float(sizes["w"]), float(sizes["l"]))))
+    return units
+
+
+@pytest.mark.parametrize("prefix, role", [("Xrefp", "inv_p"), ("Xrefn", "src_col"), ("Xsinkp", "src_col")])
+def test_reference_devices_have_the_ratio_of_one_unit(sky130, prefix, role):
     kit = sky130.kit["devices"]
-    for reference, role in (("Xrefp", "inv_p"), ("Xrefn", "src_col")):
-        size = sky130.sizes[role]
-        assert _device(reference) == (kit[size["model"]]["spice"], size["w"], size["l"]), reference
+    size = sky130.sizes[role]
+    units = _reference(prefix)
+    assert units and all(unit == (kit[size["model"]]["spice"], size["w"], size["l"]) for _, unit in units)
+
+    # every pair is an upper unit whose source is the drain of a lower unit, so the
+    # composite has as many units in series as in parallel
+    pins = [pin for pin, _ in units]
+    uppers = [pin for pin in pins if pin[2] not in ("vss", "vdd")]
+    lowers = [pin for pin in pins if pin[2] in ("vss", "vdd")]
+    assert len(uppers) == len(lowers) == len(units) // 2
+    assert sorted(pin[2] for pin in uppers) == sorted(pin[0] for pin in lowers)
 
 
 @pytest.mark.parametrize("role", ["inv_p", "src_col"])
@@ -94,7 +108,7 @@ def test_mirror_ratio_is_eight_or_more(sky130, role):
 
 
 def test_stated_finger_counts_follow_the_configuration(sky130):
-    stated = re.search(r"inverter PMOS is (\d+)\s*\n\* fingers and its column source (\d+) fingers", DECK)
+    stated = re.search(r"inverter PMOS is (\d+)\s*\n\*\s*fingers and its column source (\d+) fingers", DECK)
     assert stated, "the bias block no longer states its mirror ratios"
     assert int(stated[1]) == sky130.sizes["inv_p"]["fingers"]
     assert int(stated[2]) == sky130.sizes["src_col"]["fingers"]

@@ -22,11 +22,12 @@ ROWS = [
     ("mos",  "src_col", "drain",  "top"),
     ("mos",  "sw_bp_n", "source", "bottom"),
     ("pair", "inv_n",   "cas_n"),
-    ("mos",  "sw_az",   "source", "bottom"),
+    ("mos",  "sw_az_n", "source", "bottom"),
     ("tap",  "vss"),
     ("tap",  "vdd"),
     ("pair", "inv_p",   "cas_p"),
     ("mos",  "sw_f2_p", "source", "bottom"),
+    ("mos",  "sw_az_p", "source", "bottom"),
     ("mos",  "sw_rst",  "drain",  "top"),
     ("mos",  "sw_x",    "source", "bottom"),
     ("mos",  "sw_bp_p", "drain",  "top"),
@@ -42,7 +43,7 @@ RIGHT_LANES = {"col": 0, "fo": 1, "out": 2}
 
 # Order of the other trunks from left to right; vss and vdd flank them as shields.
 MIDDLE_LANES = ["vss", "vbn", "vcn", "nc", "phi1e", "phi1", "phi2", "vbp", "vref", "rst_b",
-                "phi2_b", "phi1_b", "pc", "vcp", "vdd"]
+                "phi2_b", "phi1_b", "phi1e_b", "pc", "vcp", "vdd"]
 
 SUPPLIES = ("vss", "vdd")
 
