@@ -60,7 +60,7 @@ The design review of the plan, held before any design work, found the faults bel
      - A 0.5 uA column-line source on a 1 pF line settles to 1 % in 744 ns, and more current broke the 3 uA budget with 4:1 mirrors.
      - serious
      - Column-line load of 500 fF, column current sized at ss_hot, 8:1 reference mirrors, pixel supply current counted in idd_ua.
-     - Step bench (idd_ua includes the pixel supply); sizing prediction, issue 3.
+     - Step bench (idd_ua counts the sink's drain current, finding C2); sizing prediction, issue 3.
    * - R9
      - array_noise at 200 samples with a fine trnoise step cannot end inside 60 minutes on 2 cores.
      - serious
@@ -146,3 +146,74 @@ A second reading of the plan raised the cases below. Each was checked against th
      - serious
      - At tt the noise bench runs once per noise source with only that source on, and each result is held to its own predicted term within 0.7 to 1.4. A zero result fails.
      - Noise bench, issue 4; listed in ``signoff/pending`` until then.
+
+3 Review of the First SKY130 Slice
+==================================
+
+The first slice was reviewed after it passed DRC, LVS and its step rows at the three locked corners. The review recomputed its figures from the waveforms, ran the extracted slice at the corner crossings and probed its margins. The figures in the failing cases are the review's own; the six crossing cases were reproduced on that slice (README, Section 6.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The auto-zero had not finished at the end of phi1 when cold at 1.08 V. Gain error 8.8 % at ss, -40 C, 17.1 % at ss, -20 C, 18.2 % at ss, 0 C and 14.4 % at tt, -40 C; out clipped near the top while gn sat at 0.54 V.
+     - serious
+     - The auto-zero switch is a transmission gate of 2 x 2 um per type, the x switch two 1 um PMOS fingers, and the inverter 4/1 um NMOS and 12 x 0.84/2 um PMOS (README, Section 6.2).
+     - ``make crossings`` with the temperature sweep at 1.08 V (``doc/crossings.md``); rows gain_error, settling and supply_current at ss_hot with temp -40, -20 and 0 C and at tt with temp -40 C and vdd 1.08 V in ``signoff/colamp_sky130.toml``.
+   * - F2
+     - The dark period settled in 507.5 ns at ff, 85 C, 1.08 V with passives low, where the auto-zero level is lowest and the dark transfer travels farthest.
+     - serious
+     - The inverter of F1, whose gm over its load is higher at the same current.
+     - Rows at ff_cold with temp 85 C and vdd 1.08 V; ``make crossings`` at 1.08 and 1.32 V with both passive corners.
+   * - F3
+     - The gain error read at the end of phi2 hid a static error that an unsettled tail cancelled (0.93, 1.05 and 0.92 % settled against 0.31, 0.24 and 0.52 % printed).
+     - serious
+     - gain_error_pct is the greater of the end-of-phi2 and the settled value, and both are printed.
+     - ``tests/test_measure.py`` (a settled error that the tail cancels, and the greater picked in both orders); step bench at every corner.
+   * - F4
+     - The step measurement had untested paths: 0 ns for an output that never leaves the band, a bench-time test that passed with a swapped edge, a synthetic run whose zero dark step let a dropped dark subtraction pass, and mirror ratios not tied to the configuration.
+     - minor
+     - An output that never leaves the band gives no figure; each path has a test.
+     - ``tests/test_measure.py`` (never-leaving output, stuck full-scale output, nonzero dark step); ``tests/test_step_bench.py`` (times on the wrong phase edge, reference units and ratios against ``configs/sky130.toml``).
+   * - F7
+     - In 30 mismatch samples at tt with a seed the project never used, one sample settled in 516.6 ns and the supply current reached 2.974 uA.
+     - serious
+     - Reference devices of four units in the bench mirror, the 0.84/2 um inverter PMOS, quarter-current cascode branches and decoupled bias lines (README, Sections 5.2 and 6.4).
+     - Rows settling_mismatch and supply_current_mismatch over 20 fixed-seed samples at tt; the review case stays in ``signoff/pending`` as bedcol:miss:step_mismatch_review1 until a review with a new seed finds no sample over a limit.
+
+4 Review of the Changed Plan
+============================
+
+The plan's changed parts (Table 6, Sections 2.1, 3.4, 3.5 and 6.4) were read against the rest. The rows below are those that this slice's bench covers. The figures in the failing cases are the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Photodiode leakage read as unsettled output: a column drifting 0.3 mV/us moves out 2.7 mV between 500 ns and the end of the 5 us phi2, so a slice that settles in 350 ns prints 522 ns.
+     - serious
+     - The bench pixel's photodiode node is a linear capacitor of the junction's capacitance at its dark level; the bench prints the dark drift; a pixel on the kit's junction runs beside it.
+     - Row dark_drift (at most 0.03 mV/us) at every corner; ``make crossings`` prints both pixels at every case; ``tests/test_measure.py`` (drift just under and over the limit, in both senses).
+   * - C2
+     - The pixel's reset charge counted as column current, a quarter of the current margin for a large storage node.
+     - serious
+     - idd_ua counts vdd, the sink's drain current through a 0 V source between pixel and column line, and vref's net charge, and not the pixel supplies.
+     - ``tests/test_measure.py`` (a pixel-supply spike leaves idd_ua unchanged, a sink-current burst is counted); supply_current rows.
+   * - C3
+     - Keeping each failing crossing as a full corner breaks the CI budget.
+     - serious
+     - Each failing crossing is kept as rows of the bench that failed there, with ``at`` at the corner of its process.
+     - The kept rows in ``signoff/colamp_sky130.toml``; their run times in ``doc/ci-budget.md``.
+

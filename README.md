@@ -10,8 +10,9 @@ Table 1 lists what is built. Every item not built or not met stands in `signoff/
 
 | Part | SKY130 | SG13G2 |
 |------|--------|--------|
-| Column slice netlist and layout | first-cut sizes | not built |
-| Step bench (gain error, settling, supply current) | built | not built |
+| Column slice netlist and layout | first-cut sizes, mended at the corner crossings | not built |
+| Step bench (gain error, settling, supply current, dark drift, sink headroom) | built | not built |
+| Crossing study of the step bench (`make crossings`, outside CI) | run, every case met | not built |
 | Noise, offset and PSRR benches | not built | not built |
 | gm/ID tables and sizing | not built | not built |
 | Bias edge and arrays of 8, 16 and 32 columns | not built | not built |
@@ -24,7 +25,7 @@ Two commands do all of the set-up. The first installs the Python dependencies (n
     make
     make check
 
-CI runs `.ci/run`, which installs the system packages it needs and calls `make check`.
+CI runs `.ci/run`, which installs the system packages it needs and calls `make check`. The crossing study of Section 6 runs outside CI with `make crossings`.
 
 ## 3 Tools
 
@@ -56,16 +57,102 @@ An unknown kit, a configuration that cannot be read and a pitch below the narrow
 
 `benches/step.sp` drives the slice from a transistor-level 3T pixel (`benches/pixel3t.spice`) on a 500 fF column line, with 500 fF on out and the phases of the architecture's Table 3 buffered from vdd. A reference mirror in the bench stands in for the bias edge until the arrays are built. The post script `benches/step_post.py` forms the figures with `bedcol/measure.py`.
 
+### 5.1 Pixel
+
+The pixel's reset device is a PMOS (pfet_01v8) from vrst, which sits 0.3 V below the pixel supply that turns its gate off. The photodiode is therefore reset hard to vrst at every corner, and no reset lag carries over from a full-scale period. Its follower and select devices are nfet_01v8, with the select gate at the pixel supply. The photodiode node of the bench pixel is a linear capacitor of 8.31 fF, the kit junction's capacitance at the 1.50 V dark level at tt, 27 C, as the bench prints it in junction_ff. A MIM storage capacitor of 7 x 7 um sits on the same node.
+
+The first pixel used an NMOS reset from a 1.0 V drain. It stopped working at the crossings. At ss, -20 C and 1.08 V its full-scale column fell to 0.072 V, with the sink in triode, and at ss, -40 C with the pixel supply at 1.62 V the reset did not recharge the photodiode, so the column made a CDS step of 71.6 mV in place of 150 mV (`make crossings` at commit ca3eb21). With the PMOS reset the lowest column level leaves the sink 302.9 mV above its saturation voltage at that case (`make crossings`, Section 6).
+
+A second pixel on the kit's photodiode junction drives a column line of its own with the same timing and photocurrent. Its sink has its own reference branch, fed from the pixel supply, so that it neither loads vbn nor counts in the supply current. The bench prints its dark level, column levels, CDS step and dark drift beside those of the linear-capacitor pixel. In the crossing study the two dark columns agree within 3 mV at every case, and the kit pixel's column drifted 0.088 mV/us at ss_hot and 0.115 mV/us at ff, 85 C, against 0.03 mV/us that the dark drift row allows, which is why the slice bench uses the linear capacitor.
+
+### 5.2 Conditions
+
 Table 2 lists the bench conditions that are not fixed by the specification.
 
 | Condition | Value | Reason |
 |-----------|-------|--------|
-| pixel supply, reset and select gates | 1.8 V | the highest level of nfet_01v8 |
-| reset drain (vrst) | 1.0 V | a nearly hard reset, so the reset level hardly depends on the previous frame; its current counts in idd_ua |
-| vref | 0.60 V | keeps the output inside the cascodes' range at 1.08 V |
-| ibias | 0.10 uA | reference current; every bench mirror branch is one eighth or less of the slice device it sets |
+| pixel supply, select gate, reset gate off level | 1.8 V | the highest level of nfet_01v8 and pfet_01v8 |
+| reset drain (vrst) | pixel supply less 0.3 V | a hard reset through the PMOS, with its gate 0.3 V past its source when off; the crossings set the pixel supply with `--at vpix=` and vrst follows |
+| vref | 0.60 V | the output runs from the auto-zero level (0.43 to 0.56 V) to vref and down to vref less 300 mV, so the dark and the full-scale transfer travel about equally far |
+| ibias | 0.10 uA | reference current; the inverter PMOS is 12 fingers and the column sink 8 fingers of the bench's reference units |
+| bench reference devices | two units in series, twice in parallel | a unit's W/L at four times its area, for matching (Section 6.4) |
+| cascode bias branches | four units in series, a quarter of ibias | the bias voltages of a unit's current density at a quarter of its current |
+| bias line decoupling | one 1 pF MIM capacitor (20 x 25 um) on each of vbp, vbn, vcp and vcn | stands for the bias edge's decoupling |
 | photocurrent | trimmed per run | a secant search sets the CDS step to 150 mV within 0.2 % before the measured run |
 
-At ss_hot the reset level after a full-scale period lay 16 mV below the one after a dark period with the 1.0 V reset drain (signoff run of the extracted slice, `make signoff`). With the drain at 1.8 V (a soft reset) it lay 305 mV below (`signoff sim ... step --schematic --corner ss_hot` with vrst set to 1.8 V in a copy of the bench). In the same extracted run the output ended phi2 at 0.609 V in the dark period and 0.308 V in the full-scale one.
+### 5.3 Figures
 
-The bench prints col_dark_v and dvcol_mv at every corner and forms no figure when the column step is more than 2 % from 150 mV. settle_ns is the greater of the dark and the full-scale settling time, each read in a repeat of its period with phi2 held for 5 us.
+Table 3 lists the figures that the post script prints. A column step, in the measured periods or in their long-phi2 repeats, more than 2 % from 150 mV voids every figure below gain_error_end_pct, and an output that never leaves the 3 mV band has no settling time.
+
+| Figure | Definition |
+|--------|------------|
+| col_dark_v, col_full_v, dvcol_mv, dvcol_settled_mv | column levels at the end of phi1, and the CDS step of the measured periods and of their long repeats |
+| x_phi1_v, gn_phi1_v, gp_phi1_v, out_phi1_v | node levels at the end of phi1e in the full-scale period |
+| gain_error_end_pct, gain_error_settled_pct, gain_error_pct | the gain error at the end of phi2, at the end of the long repeats, and the greater of the two |
+| settle_dark_ns, settle_full_ns, settle_ns | settling to 3 mV in the long repeat of each period, and the greater |
+| idd_dark_ua, idd_full_ua, idd_ua | mean of the vdd current plus the sink's drain current (the current of the 0 V source Vcolumn between the pixel and the column line) plus the magnitude of vref's net charge, per period, and the greater; the pixel supplies are not read |
+| dark_drift_mv_per_us | magnitude of the column's slope from 500 ns after the start of the dark repeat's long phi2 to its end |
+| sink_headroom_mv | the column's lowest level in the full-scale period less the saturation voltage of Xrefn_1, the lower unit of the reference pair, which sees the sink's gate and source voltages |
+| pd_dark_v, pd_dark_kit_v, col_dark_kit_v, col_full_kit_v, dvcol_kit_mv, dark_drift_kit_mv_per_us, junction_ff | the two pixels side by side, and the kit junction's capacitance at the kit pixel's dark level from a 1 kHz small-signal run |
+
+### 5.4 Step rows before and after the bench change
+
+Table 4 gives the step rows of the first slice before and after the change of Section 5.3, which reads the settled gain error and the sink's current and puts the linear capacitor on the photodiode node (signoff run of the extracted slice at commit 638c4e9 and at commit 4c76bec). The pixel still had its NMOS reset in both runs. The settled gain error stood above the end-of-phi2 value at every corner, and settle_full_ns at ss_hot rose from 443.7 to 466.8 ns once the junction's leakage no longer cancelled part of the settling tail.
+
+| Row | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|-----|-----------|----------|---------------|--------------|----------------|---------------|
+| gain_error (%) | 0.311 | 0.930 | 0.243 | 1.053 | 0.520 | 0.922 |
+| settling (ns) | 432.3 | 434.3 | 443.7 | 466.8 | 389.4 | 391.6 |
+| supply_current (uA) | 2.464 | 2.464 | 2.450 | 2.450 | 2.455 | 2.454 |
+
+## 6 Corner Crossings
+
+`make crossings` runs the step bench on the extracted slice at every crossing of the architecture's Section 6.4 through `signoff sim`, with one output folder per case, and writes `doc/crossings.md` with every figure, its verdict against the rows and the command that made it. The crossings use the corners of `signoff/colamp_sky130_crossings.toml`, which puts the passives opposite the transistors and adds sf and fs.
+
+### 6.1 Cases reproduced
+
+The six cases of the review were reproduced on the first slice at commit 638c4e9 (extracted, `signoff sim`) before any change. Table 5 lists them.
+
+| Case | Reproduced | After the mend |
+|------|------------|----------------|
+| ss, -40 C, 1.08 V, passives high: gain error | 8.80 % | 0.54 % |
+| ss, -20 C, 1.08 V, passives high: gain error | 17.11 % | 0.45 % |
+| ss, 0 C, 1.08 V, passives high: gain error | 18.20 % | 0.41 % |
+| ss, -20 C, 1.08 V, passives low: gain error | 24.49 % | 0.47 % |
+| tt, -40 C, 1.08 V: gain error | 14.43 % | 0.31 % |
+| ff, 85 C, 1.08 V, passives low: settle_dark_ns | 507.5 ns | 352.6 ns |
+
+The figures after the mend are the crossing study's (`make crossings`), whose gain error is the greater of the end-of-phi2 and the settled value.
+
+### 6.2 The cause and the mend
+
+When cold at 1.08 V the auto-zero had not finished at the end of phi1. The column falls at the start of a full-scale phi1, x dips through Cs, and the gates follow it. The NMOS auto-zero switch between gn and out, at about 0.55 V, was nearly off, so out was left far from gn and clipped toward the top rail, and the 1 um PMOS switch from x to vref at 0.60 V was slow to pull x back. Table 6 gives the node levels at the end of phi1e in the full-scale period at two of the worst crossings, before (`make crossings` at commit ca3eb21) and after the mend (`make crossings`).
+
+| Node | ss, -20 C, 1.08 V, passives low, before | after | ss, -40 C, 1.08 V, passives high, before | after |
+|------|------|------|------|------|
+| x (vref 0.60 V) | 0.596 V | 0.598 V | 0.575 V | 0.589 V |
+| gn | 0.559 V | 0.541 V | 0.547 V | 0.556 V |
+| gp | 0.351 V | 0.408 V | 0.315 V | 0.370 V |
+| out | 0.682 V | 0.539 V | 0.993 V | 0.551 V |
+
+After the mend out lies within 6 mV of gn at every case of the study, so the auto-zero loop has closed by the end of phi1e. The changes are these:
+
+- The auto-zero switch is a transmission gate of two 2 um fingers of each type (sw_az_n on phi1e, sw_az_p on phi1e_b). At the gn level of 0.43 to 0.56 V the PMOS half carries the current when cold and slow, where an lvt NMOS alone is nearly off.
+- The x switch is two 1 um PMOS fingers in place of one.
+- The inverter NMOS is 4/1 um in place of 4/2 um, which halves its gate capacitance, and the inverter PMOS is 12 fingers of 0.84/2 um in place of 0.42/2 um, which moves it from strong toward weak inversion and raises its gm at the same current. Both speed the transfer at fast, hot, low supply, where the dark period travels farthest. The inverter PMOS keeps L at 2 um because at 1 um its mismatch spread the supply current too far (Section 6.4).
+- vref stays at 0.60 V. A higher vref would strengthen the PMOS x switch but lengthen the dark transfer from the auto-zero level, which is the slowest one at ff, 85 C, 1.08 V.
+
+### 6.3 Crossings kept as rows
+
+Each crossing that failed is kept as rows of the project's own in `signoff/colamp_sky130.toml`, at the locked corner of its process with `at` setting its temperature and supplies, so that CI holds it. Table 7 lists them. The passives stay those of the locked corner, so the case at ss, -20 C with passives low is held by the study alone.
+
+| Rows | Corner | at |
+|------|--------|----|
+| gain_error_ss_cold, settling_ss_cold, supply_current_ss_cold | ss_hot | temp -40, -20 and 0 C |
+| gain_error_tt_cold, settling_tt_cold, supply_current_tt_cold | tt | temp -40 C, vdd 1.08 V |
+| gain_error_ff_hot, settling_ff_hot, supply_current_ff_hot | ff_cold | temp 85 C, vdd 1.08 V |
+| gain_error_pixel_low, settling_pixel_low, supply_current_pixel_low, sink_headroom_pixel_low | ss_hot | temp 85 and -40 C, pixel supply 1.62 V |
+
+### 6.4 Mismatch
+
+The rows settling_mismatch and supply_current_mismatch hold settle_ns and idd_ua in every one of 20 of signoff's fixed-seed mismatch samples at tt. In the signoff run of the extracted mended slice they reached at most 420.6 ns and 2.704 uA (`make signoff`). With single reference units in the bench mirror and a 0.42/1 um inverter PMOS, in an uncommitted state of this change, the supply current of 30 samples with seed 101 spread from 2.08 to 3.03 uA (`signoff sim signoff/colamp_sky130.toml step --corner tt --samples 30 --seed 101`), because the inverter PMOS works in weak inversion, where its current follows its threshold closely. The reference pairs of Table 2 and the 0.84/2 um PMOS narrowed the spread. On the mended slice the same command gave 2.22 to 2.71 uA and at most 433.4 ns, and seed 202 gave 2.30 to 2.64 uA and at most 407.5 ns. The case that the review found with a seed the project never used (516.6 ns and 2.974 uA in 30 samples) stays in `signoff/pending` until a review with a new seed finds no sample over a limit.
