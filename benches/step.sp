@@ -46,15 +46,15 @@ Vsel    sel_pix 0 {vpix}
 Xkit     col_kit light vpix vrst rst_pix sel_pix vss pixel3t_junction photo={iph}
 Ckit     col_kit 0 500f
 Ibiaskit vpix vbn_kit {ibias_ua*1u}
-Xrefkit  vbn_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xkit_0 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xkit_1 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xkit_2 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xkit_3 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xkit_4 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xkit_5 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xkit_6 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xkit_7 col_kit vbn_kit vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefkit  vbn_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_0   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_1   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_2   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_3   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_4   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_5   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_6   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_7   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 
 * junction alone, biased at the kit pixel's dark level after the run
 Vjunction pdj 0 dc 1.5 ac 1
@@ -87,45 +87,45 @@ Vlight light 0 PWL(
 * units in series, twice over in parallel, which keeps a unit's W/L at
 * four times its area, for matching. The slice's inverter PMOS is 12
 * fingers and its column source 8 fingers of the units.
-Ibias    vdd  vbn {ibias_ua*1u}
-Xrefn_0  vbn  vbn vrefn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xrefn_1  vrefn0 vbn vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xrefn_2  vbn  vbn vrefn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xrefn_3  vrefn1 vbn vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkp_0 vbp  vbn vsinkp0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkp_1 vsinkp0 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkp_2 vbp  vbn vsinkp1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkp_3 vsinkp1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xrefp_0  vbp  vbp vrefp0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
-Xrefp_1  vrefp0 vbp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
-Xrefp_2  vbp  vbp vrefp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
-Xrefp_3  vrefp1 vbp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Ibias    vdd      vbn      {ibias_ua*1u}
+Xrefn_0  vbn      vbn      vrefn0   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_1  vrefn0   vbn      vss      vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_2  vbn      vbn      vrefn1   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_3  vrefn1   vbn      vss      vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_0 vbp      vbn      vsinkp0  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_1 vsinkp0  vbn      vss      vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_2 vbp      vbn      vsinkp1  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_3 vsinkp1  vbn      vss      vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefp_0  vbp      vbp      vrefp0   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_1  vrefp0   vbp      vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_2  vbp      vbp      vrefp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_3  vrefp1   vbp      vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
 
 * cascode gates
 * Each cascode branch is four units in series, so it carries a quarter
 * of ibias at the current density of a single unit.
-Xsinkc_0 vcp    vbn vsinkc0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkc_1 vsinkc0 vbn vsinkc1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkc_2 vsinkc1 vbn vsinkc2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkc_3 vsinkc2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xcasp_0  vcp vcp vcasp0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
-Xcasp_1  vcasp0 vcp vcasp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
-Xcasp_2  vcasp1 vcp vcasp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
-Xcasp_3  vcasp2 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
-Xsrcc_0  vcn vbp vsrcc0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
-Xsrcc_1  vsrcc0 vbp vsrcc1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
-Xsrcc_2  vsrcc1 vbp vsrcc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
-Xsrcc_3  vsrcc2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
-Xcasn_0  vcn vcn vcasn0 vss sky130_fd_pr__nfet_01v8     w=0.42 l=8
-Xcasn_1  vcasn0 vcn vcasn1 vss sky130_fd_pr__nfet_01v8     w=0.42 l=8
-Xcasn_2  vcasn1 vcn vcasn2 vss sky130_fd_pr__nfet_01v8     w=0.42 l=8
-Xcasn_3  vcasn2 vcn vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=8
+Xsinkc_0 vcp      vbn      vsinkc0  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkc_1 vsinkc0  vbn      vsinkc1  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkc_2 vsinkc1  vbn      vsinkc2  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkc_3 vsinkc2  vbn      vss      vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xcasp_0  vcp      vcp      vcasp0   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
+Xcasp_1  vcasp0   vcp      vcasp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
+Xcasp_2  vcasp1   vcp      vcasp2   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
+Xcasp_3  vcasp2   vcp      vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12
+Xsrcc_0  vcn      vbp      vsrcc0   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xsrcc_1  vsrcc0   vbp      vsrcc1   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xsrcc_2  vsrcc1   vbp      vsrcc2   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xsrcc_3  vsrcc2   vbp      vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xcasn_0  vcn      vcn      vcasn0   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8
+Xcasn_1  vcasn0   vcn      vcasn1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8
+Xcasn_2  vcasn1   vcn      vcasn2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8
+Xcasn_3  vcasn2   vcn      vss      vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8
 
 * decoupling
-Xdecap_bp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=25
-Xdecap_bn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
-Xdecap_cp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=25
-Xdecap_cn vcn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+Xdecap_bp vbp     vdd     sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+Xdecap_bn vbn     vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+Xdecap_cp vcp     vdd     sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+Xdecap_cn vcn     vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 
 * ------------------------------------------------------------------
 * Phases
