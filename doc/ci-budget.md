@@ -4,13 +4,13 @@ CI must end within 60 minutes on a machine with 2 cores. The figures below were 
 
 ## 1 CI Steps
 
-Table 1 gives the wall time of each step. The whole run is `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`; the other steps were timed apart in a second clone with `taskset -c 2,3`.
+Table 1 gives the wall time of each step. The whole run is `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`. `make` and `make test` were timed apart in a second clone with `taskset -c 2,3`, and the sign-off time is read from the checks of the whole run.
 
 | Step | Command | Wall time |
 |------|---------|-----------|
 | Python environment and default build | `make` | 17 s |
 | Unit tests (117 cases) | `make test` | 22 s |
-| Sign-off, both kits side by side | `make signoff`, inside the whole run | about 140 s |
+| Sign-off, both kits side by side | `make signoff` | about 140 s, of which the spec check took 135 s |
 | Whole run, system packages included | `.ci/run` | 175 s |
 
 The budget of the architecture (Section 7) allows 5 minutes for installation and tests, 5 for the build and 45 for sign-off, so the present run uses about 5 % of the hour.
