@@ -62,6 +62,9 @@ CASES = (
     + _sweep("fast, 85 C, passives low", "ff_cold", "vdd", (1.08, 1.32), temp=85)
     + [Case("sf and fs, 27 C, 1.2 V", corner) for corner in ("sf_low", "sf_high", "fs_low", "fs_high")]
     + _sweep("slow, 1.08 V, pixel supply 10 % low", "ss_hot", "temp", (85, -40), vpix=1.62)
+    + [Case("between the corners", "ss_hot", (("temp", 50),)),
+       Case("between the corners", "ff_high", (("temp", 27), ("vdd", 1.2))),
+       Case("between the corners", "tt", (("temp", 85), ("vdd", 1.32)))]
 )
 
 

@@ -35,6 +35,9 @@ Table 1 gives the verdict of each case against the rows and the command that mad
 | fs_high | sf and fs, 27 C, 1.2 V | fs_high | as the corner | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner fs_high --samples 0 -j 1 --out build/crossings/fs_high --at temp=27 --at vdd=1.2 --at vpix=1.8` |
 | ss_hot_temp85_vpix1.62 | slow, 1.08 V, pixel supply 10 % low | ss_hot | temp 85, vpix 1.62 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp85_vpix1.62 --at temp=85 --at vdd=1.08 --at vpix=1.62` |
 | ss_hot_temp-40_vpix1.62 | slow, 1.08 V, pixel supply 10 % low | ss_hot | temp -40, vpix 1.62 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp-40_vpix1.62 --at temp=-40 --at vdd=1.08 --at vpix=1.62` |
+| ss_hot_temp50 | between the corners | ss_hot | temp 50 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp50 --at temp=50 --at vdd=1.08 --at vpix=1.8` |
+| ff_high_temp27_vdd1.2 | between the corners | ff_high | temp 27, vdd 1.2 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_high --samples 0 -j 1 --out build/crossings/ff_high_temp27_vdd1.2 --at temp=27 --at vdd=1.2 --at vpix=1.8` |
+| tt_temp85_vdd1.32 | between the corners | tt | temp 85, vdd 1.32 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt_temp85_vdd1.32 --at temp=85 --at vdd=1.32 --at vpix=1.8` |
 
 ## 2 Worst Case of Each Row
 
@@ -45,9 +48,9 @@ Table 2 gives, for each row, the case whose figure lies farthest toward its limi
 | dark_drift | dark_drift_mv_per_us | at most 0.03 | ss_hot_temp-40_vpix1.62 | 0.01322 |
 | gain_error | gain_error_pct | at most 5 | sf_high | 0.7412 |
 | gain_error_stretch (stretch) | gain_error_pct | at most 1 | sf_high | 0.7412 |
-| settling | settle_ns | at most 500 | ff_cold_temp85_vdd1.32 | 413.6 |
+| settling | settle_ns | at most 500 | tt_temp85_vdd1.32 | 415.7 |
 | settling_dark | settle_dark_ns | at most 500 | ss_hot_temp-40_vpix1.62 | 385.6 |
-| settling_full | settle_full_ns | at most 500 | ff_cold_temp85_vdd1.32 | 413.6 |
+| settling_full | settle_full_ns | at most 500 | tt_temp85_vdd1.32 | 415.7 |
 | sink_headroom | sink_headroom_mv | at least 0 | ss_hot_temp-40_vpix1.62 | 302.9 |
 | supply_current | idd_ua | at most 3 | ff_high_vdd1.32 | 2.676 |
 
@@ -82,3 +85,6 @@ Table 3 gives every figure that the bench printed in each case, with its notes.
 | fs_high | 0.7174 | 149.9 | -299.9 | 149.9 | -300.6 | 0.6 | 0.5203 | 0.8469 | 0.5203 | 1.504 | 0.5684 | 1.504 | 0.7188 | 0.5688 | 150.8 | 0.008026 | 7.492 | 0.0316 | 0.2421 | 0.2421 | 226.6 | 376.8 | 376.8 | 2.514 | 2.507 | 2.514 | 0.004075 | 471.5 |  |
 | ss_hot_temp85_vpix1.62 | 0.6086 | 149.9 | -299.7 | 150 | -300.8 | 0.6 | 0.4737 | 0.5928 | 0.4736 | 1.323 | 0.4598 | 1.323 | 0.6111 | 0.4631 | 149 | 0.0854 | 9.133 | 0.01697 | 0.2874 | 0.2874 | 284 | 396.7 | 396.7 | 2.474 | 2.46 | 2.474 | 0.006223 | 340.1 |  |
 | ss_hot_temp-40_vpix1.62 | 0.5335 | 149.8 | -298 | 149.7 | -299.1 | 0.589 | 0.5564 | 0.3701 | 0.5513 | 1.322 | 0.3847 | 1.322 | 0.5351 | 0.3864 | 149.5 | 0.00663 | 8.755 | 0.5613 | 0.1189 | 0.5613 | 385.6 | 263 | 385.6 | 2.348 | 2.388 | 2.388 | 0.01322 | 302.9 |  |
+| ss_hot_temp50 | 0.7429 | 149.9 | -300.1 | 149.9 | -300.8 | 0.5999 | 0.4947 | 0.5325 | 0.4947 | 1.504 | 0.594 | 1.504 | 0.7452 | 0.5969 | 149.2 | 0.009086 | 8.887 | 0.1179 | 0.2959 | 0.2959 | 233.4 | 365.3 | 365.3 | 2.452 | 2.442 | 2.452 | 0.003498 | 484.8 |  |
+| ff_high_temp27_vdd1.2 | 0.7668 | 149.9 | -300 | 149.9 | -300.8 | 0.6 | 0.4659 | 0.7893 | 0.4659 | 1.504 | 0.6178 | 1.504 | 0.7681 | 0.6183 | 150.6 | 0.008051 | 7.728 | 0.06392 | 0.2881 | 0.2881 | 287.3 | 368.4 | 368.4 | 2.505 | 2.491 | 2.505 | 0.005635 | 524.4 |  |
+| tt_temp85_vdd1.32 | 0.7819 | 150 | -299.6 | 150.1 | -301.2 | 0.6 | 0.4523 | 0.9206 | 0.4523 | 1.505 | 0.6329 | 1.504 | 0.784 | 0.6351 | 149.9 | 0.09987 | 8.417 | 0.1305 | 0.3447 | 0.3447 | 343.8 | 415.7 | 415.7 | 2.561 | 2.541 | 2.561 | 0.01014 | 518.6 |  |
