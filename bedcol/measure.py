@@ -262,10 +262,15 @@ class StepResult:
         return notes
 
 
+def _drift_window(times):
+    """From the end of the settling window of the dark repeat's long phi2 to its end."""
+    long_dark = times["long_dark_start"]
+    return long_dark + times["phi2_start"] + DRIFT_SKIP, long_dark + times["long_reset_at"]
+
+
 def pixel_figures(wave, times, junction_ff):
     """Levels and dark drift of the bench pixel beside those of the kit-junction pixel."""
-    dark, full, long_dark = times["dark_start"], times["full_start"], times["long_dark_start"]
-    kit_times = dict(times)
+    dark, full = times["dark_start"], times["full_start"]
     figures = {
         "pd_dark_v":     value_at(wave, "v(xpixel.pd)", dark + times["signal_at"]),
         "col_full_v":    value_at(wave, "v(col)", full + times["signal_at"]),
@@ -273,10 +278,9 @@ def pixel_figures(wave, times, junction_ff):
         "col_dark_kit_v": value_at(wave, "v(col_kit)", dark + times["signal_at"]),
         "col_full_kit_v": value_at(wave, "v(col_kit)", full + times["signal_at"]),
     }
-    kit = Wave(wave.time, {"v(col)": wave["v(col_kit)"]})
-    figures["dvcol_kit_mv"] = 1e3 * (column_step(kit, kit_times, full) - column_step(kit, kit_times, dark))
-    window = (long_dark + times["phi2_start"] + DRIFT_SKIP, long_dark + times["long_reset_at"])
-    figures["dark_drift_kit_mv_per_us"] = drift(wave, "v(col_kit)", *window) * 1e-3
+    kit_line = Wave(wave.time, {"v(col)": wave["v(col_kit)"]})
+    figures["dvcol_kit_mv"] = 1e3 * (column_step(kit_line, times, full) - column_step(kit_line, times, dark))
+    figures["dark_drift_kit_mv_per_us"] = drift(wave, "v(col_kit)", *_drift_window(times)) * 1e-3
     figures["junction_ff"] = junction_ff
     return figures
 
@@ -299,7 +303,7 @@ def step_bench(wave, times, junction_ff):
     settles = [settle_time(wave, start + times["phi2_start"], start + times["long_reset_at"])
                for start in (long_dark, long_full)]
     currents = [supply_current(wave, start, period) for start in (dark, full)]
-    dark_drift = drift(wave, "v(col)", long_dark + times["phi2_start"] + DRIFT_SKIP, long_dark + times["long_reset_at"])
+    dark_drift = drift(wave, "v(col)", *_drift_window(times))
     headroom = sink_headroom(wave, full, full + period)
     nodes = {name[len("v(xdut."):-1]: value_at(wave, name, full + times["az_end_at"]) for name in PROBES}
     nodes["out"] = value_at(wave, "v(out)", full + times["az_end_at"])
