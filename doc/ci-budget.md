@@ -42,4 +42,4 @@ The 30 runs took 259 s of CPU time, 135 s of wall time on 2 cores.
 
 ## 4 Studies Outside CI
 
-`make crossings JOBS=2` took 153 s on 2 cores for its 25 cases, one run each. It is not part of CI.
+`make crossings JOBS=2` took 139 s on 2 cores (`taskset -c 2,3`, in a fresh clone) for its 28 cases, one run each. It is not part of CI.
