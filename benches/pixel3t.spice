@@ -17,7 +17,7 @@
 * junction leaks enough to move the column during the 5 us phi2 that
 * settle_ns reads. Cdiode is the junction's capacitance at the dark
 * level (1.50 V reverse) at tt, 27 C, which benches/step.sp prints as
-* junction_ff.
+* junction_ff (make signoff).
 .subckt pixel3t col light vpix vrst rst_pix sel_pix vss photo=1n
 
 * reset, follower, select

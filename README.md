@@ -59,7 +59,7 @@ An unknown kit, a configuration that cannot be read and a pitch below the narrow
 
 ### 5.1 Pixel
 
-The pixel's reset device is a PMOS (pfet_01v8) from vrst, which sits 0.3 V below the pixel supply that turns its gate off. The photodiode is therefore reset hard to vrst at every corner, and no reset lag carries over from a full-scale period. Its follower and select devices are nfet_01v8, with the select gate at the pixel supply. The photodiode node of the bench pixel is a linear capacitor of 8.31 fF, the kit junction's capacitance at the 1.50 V dark level at tt, 27 C, as the bench prints it in junction_ff. A MIM storage capacitor of 7 x 7 um sits on the same node.
+The pixel's reset device is a PMOS (pfet_01v8) from vrst, which sits 0.3 V below the pixel supply that turns its gate off. The photodiode is therefore reset hard to vrst at every corner, and no reset lag carries over from a full-scale period. Its follower and select devices are nfet_01v8, with the select gate at the pixel supply. The photodiode node of the bench pixel is a linear capacitor of 8.31 fF, the kit junction's capacitance at the 1.50 V dark level at tt, 27 C, as the bench prints it in junction_ff (`make signoff`). A MIM storage capacitor of 7 x 7 um sits on the same node.
 
 The first pixel used an NMOS reset from a 1.0 V drain. It stopped working at the crossings. At ss, -20 C and 1.08 V its full-scale column fell to 0.072 V, with the sink in triode, and at ss, -40 C with the pixel supply at 1.62 V the reset did not recharge the photodiode, so the column made a CDS step of 71.6 mV in place of 150 mV (`make crossings` at commit ca3eb21). With the PMOS reset the lowest column level leaves the sink 302.9 mV above its saturation voltage at that case (`make crossings`, Section 6).
 
@@ -73,7 +73,7 @@ Table 2 lists the bench conditions that are not fixed by the specification.
 |-----------|-------|--------|
 | pixel supply, select gate, reset gate off level | 1.8 V | the highest level of nfet_01v8 and pfet_01v8 |
 | reset drain (vrst) | pixel supply less 0.3 V | a hard reset through the PMOS, with its gate 0.3 V past its source when off; the crossings set the pixel supply with `--at vpix=` and vrst follows |
-| vref | 0.60 V | the output runs from the auto-zero level (0.43 to 0.56 V) to vref and down to vref less 300 mV, so the dark and the full-scale transfer travel about equally far |
+| vref | 0.60 V | the output runs from the auto-zero level (0.43 to 0.56 V over the cases of `make crossings`) to vref and down to vref less 300 mV, so the dark and the full-scale transfer travel about equally far |
 | ibias | 0.10 uA | reference current; the inverter PMOS is 12 fingers and the column sink 8 fingers of the bench's reference units |
 | bench reference devices | two units in series, twice in parallel | a unit's W/L at four times its area, for matching (Section 6.4) |
 | cascode bias branches | four units in series, a quarter of ibias | the bias voltages of a unit's current density at a quarter of its current |
@@ -137,7 +137,7 @@ When cold at 1.08 V the auto-zero had not finished at the end of phi1. The colum
 
 After the mend out lies within 6 mV of gn at every case of the study, so the auto-zero loop has closed by the end of phi1e. The changes are these:
 
-- The auto-zero switch is a transmission gate of two 2 um fingers of each type (sw_az_n on phi1e, sw_az_p on phi1e_b). At the gn level of 0.43 to 0.56 V the PMOS half carries the current when cold and slow, where an lvt NMOS alone is nearly off.
+- The auto-zero switch is a transmission gate of two 2 um fingers of each type (sw_az_n on phi1e, sw_az_p on phi1e_b). At the gn level of 0.43 to 0.56 V an lvt NMOS alone is nearly off when cold and slow, and it left out 123 mV from gn at ss, -20 C (Table 6); the PMOS half conducts there.
 - The x switch is two 1 um PMOS fingers in place of one.
 - The inverter NMOS is 4/1 um in place of 4/2 um, which halves its gate capacitance, and the inverter PMOS is 12 fingers of 0.84/2 um in place of 0.42/2 um, which moves it from strong toward weak inversion and raises its gm at the same current. Both speed the transfer at fast, hot, low supply, where the dark period travels farthest. The inverter PMOS keeps L at 2 um because at 1 um its mismatch spread the supply current too far (Section 6.4).
 - vref stays at 0.60 V. A higher vref would strengthen the PMOS x switch but lengthen the dark transfer from the auto-zero level, which is the slowest one at ff, 85 C, 1.08 V.
