@@ -9,7 +9,12 @@ CONFIG  ?= configs/sky130.toml
 KITS    := sky130 sg13g2
 JOBS    ?= $(shell nproc)
 
-.PHONY: all build test signoff check crossings clean
+SIZED   := configs/sky130.toml configs/sg13g2.toml
+
+# numpy's linear algebra would otherwise take every core
+export OMP_NUM_THREADS := 1
+
+.PHONY: all size build tables-check charts test signoff compare check crossings clean
 
 all: build
 
@@ -27,8 +32,23 @@ $(VENV)/.installed: pyproject.toml
 # Build
 # ------------------------------------------------------------------
 
-build: $(VENV)/.installed
+size: $(VENV)/.installed
+	@for config in $(SIZED); do $(BIN)/bedcol size $$config || exit 1; done
+
+build: size
 	$(BIN)/bedcol build $(CONFIG)
+
+# ------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------
+
+# The tables are committed; 'bedcol tables KIT' rebuilds them. The check
+# holds one entry per device and corner against a fresh ngspice run.
+tables-check: $(VENV)/.installed
+	@for kit in $(KITS); do $(BIN)/bedcol tables $$kit --check -j $(JOBS) || exit 1; done
+
+charts: $(VENV)/.installed
+	@for kit in $(KITS); do $(BIN)/bedcol tables $$kit --charts-only || exit 1; done
 
 # ------------------------------------------------------------------
 # Tests and sign-off
@@ -50,7 +70,11 @@ signoff: build
 	    [ "$$code" = 0 ] || status=1; \
 	done; exit $$status
 
-check: build test signoff
+# Predicted rows against the SKY130 report; SG13G2 has no slice to measure yet.
+compare: $(VENV)/.installed
+	$(BIN)/bedcol compare $(CONFIG)
+
+check: build test tables-check charts signoff compare
 
 # ------------------------------------------------------------------
 # Studies outside CI

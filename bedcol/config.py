@@ -2,8 +2,9 @@
 # config.py  Configuration files and their checks
 # ==================================================================
 
+import json
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from bedcol import BedcolError, kits
@@ -25,7 +26,7 @@ ROLES = {
 }
 CAPACITORS = ("cs", "cf", "ccn", "ccp")
 TOPOLOGIES = ("cascode", "plain")
-SIZING = ("first-cut", "sized")
+SIZING = ("fixed", "sized")
 
 
 @dataclass
@@ -40,6 +41,7 @@ class Config:
     units: dict
     sizes: dict
     bias: dict
+    margins: dict = field(default_factory=dict)
 
     @property
     def kit_name(self):
@@ -64,7 +66,7 @@ def _choice(table, key, choices, where):
     return value
 
 
-def load(path):
+def load(path, root=".", need_design=True):
     path = Path(path)
     if not path.is_file():
         raise BedcolError(f"{path}: no such configuration file")
@@ -86,9 +88,45 @@ def load(path):
     slice_table = data.get("slice")
     if not isinstance(slice_table, dict):
         raise BedcolError(f"{where}: missing table [slice]")
-    topology = _choice(slice_table, "topology", TOPOLOGIES, f"{where} [slice]")
     sizing = _choice(slice_table, "sizing", SIZING, f"{where} [slice]")
 
+    margins = data.get("margins", {})
+    if not isinstance(margins, dict):
+        raise BedcolError(f"{where}: [margins] must be a table")
+    for key in margins:
+        value = _number(margins, key, f"{where} [margins]", positive=False)
+        if not 0 <= value < 1:
+            raise BedcolError(f"{where} [margins]: '{key}' must lie from 0 up to 1, not {value!r}")
+
+    if sizing == "fixed":
+        topology, units, sizes = _slice(slice_table, data.get("sizes"), kit, where)
+    else:
+        record = Path(root) / "build" / path.stem / "design.json"
+        if record.is_file():
+            try:
+                design = json.loads(record.read_text())["slice"]
+                units_table = {f"{name}_units": count for name, count in design["units"].items()}
+                topology, units, sizes = _slice(dict(units_table, topology=design["topology"]), design["sizes"],
+                                                kit, str(record))
+            except (json.JSONDecodeError, KeyError, TypeError) as error:
+                raise BedcolError(f"{record}: not a design record ({error})") from None
+        elif need_design:
+            raise BedcolError(f"{where}: no design record {record}; run 'bedcol size {path}' first")
+        else:
+            topology, units, sizes = None, {}, {}
+
+    bias = data.get("bias", {})
+    if not isinstance(bias, dict):
+        raise BedcolError(f"{where}: [bias] must be a table")
+    for key in ("vref", "ibias_ua"):
+        _number(bias, key, f"{where} [bias]")
+
+    return Config(path.stem, path, kit, columns, pitch, topology, sizing, units, sizes, bias, margins)
+
+
+def _slice(slice_table, size_table, kit, where):
+    """Topology, capacitor units and device sizes, from a configuration or a design record."""
+    topology = _choice(slice_table, "topology", TOPOLOGIES, f"{where} [slice]")
     units = {}
     for name in CAPACITORS:
         count = _number(slice_table, f"{name}_units", f"{where} [slice]")
@@ -98,7 +136,6 @@ def load(path):
     if units["cs"] != 2 * units["cf"]:
         raise BedcolError(f"{where} [slice]: cs_units ({units['cs']}) must be exactly twice cf_units ({units['cf']})")
 
-    size_table = data.get("sizes")
     if not isinstance(size_table, dict):
         raise BedcolError(f"{where}: missing table [sizes]")
     sizes = {}
@@ -126,11 +163,4 @@ def load(path):
     unknown = set(size_table) - set(needed)
     if unknown:
         raise BedcolError(f"{where} [sizes]: unknown roles {', '.join(sorted(unknown))}")
-
-    bias = data.get("bias", {})
-    if not isinstance(bias, dict):
-        raise BedcolError(f"{where}: [bias] must be a table")
-    for key in ("vref", "ibias_ua"):
-        _number(bias, key, f"{where} [bias]")
-
-    return Config(path.stem, path, kit, columns, pitch, topology, sizing, units, sizes, bias)
+    return topology, units, sizes

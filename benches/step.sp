@@ -55,6 +55,7 @@ Xkit_4   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 Xkit_5   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 Xkit_6   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 Xkit_7   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xkit_8   col_kit  vbn_kit  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 
 * junction alone, biased at the kit pixel's dark level after the run
 Vjunction pdj 0 dc 1.5 ac 1
@@ -83,23 +84,59 @@ Vlight light 0 PWL(
 * Bias edge
 * ------------------------------------------------------------------
 
-* Every reference branch carries ibias. Each reference device is two
-* units in series, twice over in parallel, which keeps a unit's W/L at
-* four times its area, for matching. The slice's inverter PMOS is 12
-* fingers and its column source 8 fingers of the units.
+* Every reference branch carries ibias. Each reference device is four
+* units in series, four times over in parallel, which keeps a unit's W/L
+* at sixteen times its area, for matching. The slice's inverter PMOS is 12
+* fingers and its column source 9 fingers of the units.
 Ibias    vdd      vbn      {ibias_ua*1u}
-Xrefn_0  vbn      vbn      vrefn0   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xrefn_1  vrefn0   vbn      vss      vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xrefn_2  vbn      vbn      vrefn1   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xrefn_3  vrefn1   vbn      vss      vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkp_0 vbp      vbn      vsinkp0  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkp_1 vsinkp0  vbn      vss      vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkp_2 vbp      vbn      vsinkp1  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xsinkp_3 vsinkp1  vbn      vss      vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
-Xrefp_0  vbp      vbp      vrefp0   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
-Xrefp_1  vrefp0   vbp      vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
-Xrefp_2  vbp      vbp      vrefp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
-Xrefp_3  vrefp1   vbp      vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefn_0   vbn       vbn   vrefn0a   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_1   vrefn0a   vbn   vrefn0b   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_2   vrefn0b   vbn   vrefn0c   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_3   vrefn0c   vbn   vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_4   vbn       vbn   vrefn1a   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_5   vrefn1a   vbn   vrefn1b   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_6   vrefn1b   vbn   vrefn1c   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_7   vrefn1c   vbn   vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_8   vbn       vbn   vrefn2a   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_9   vrefn2a   vbn   vrefn2b   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_10  vrefn2b   vbn   vrefn2c   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_11  vrefn2c   vbn   vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_12  vbn       vbn   vrefn3a   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_13  vrefn3a   vbn   vrefn3b   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_14  vrefn3b   vbn   vrefn3c   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefn_15  vrefn3c   vbn   vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_0  vbp       vbn   vsinkp0a  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_1  vsinkp0a  vbn   vsinkp0b  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_2  vsinkp0b  vbn   vsinkp0c  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_3  vsinkp0c  vbn   vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_4  vbp       vbn   vsinkp1a  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_5  vsinkp1a  vbn   vsinkp1b  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_6  vsinkp1b  vbn   vsinkp1c  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_7  vsinkp1c  vbn   vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_8  vbp       vbn   vsinkp2a  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_9  vsinkp2a  vbn   vsinkp2b  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_10 vsinkp2b  vbn   vsinkp2c  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_11 vsinkp2c  vbn   vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_12 vbp       vbn   vsinkp3a  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_13 vsinkp3a  vbn   vsinkp3b  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_14 vsinkp3b  vbn   vsinkp3c  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xsinkp_15 vsinkp3c  vbn   vss       vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
+Xrefp_0   vbp       vbp   vrefp0a   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_1   vrefp0a   vbp   vrefp0b   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_2   vrefp0b   vbp   vrefp0c   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_3   vrefp0c   vbp   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_4   vbp       vbp   vrefp1a   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_5   vrefp1a   vbp   vrefp1b   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_6   vrefp1b   vbp   vrefp1c   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_7   vrefp1c   vbp   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_8   vbp       vbp   vrefp2a   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_9   vrefp2a   vbp   vrefp2b   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_10  vrefp2b   vbp   vrefp2c   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_11  vrefp2c   vbp   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_12  vbp       vbp   vrefp3a   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_13  vrefp3a   vbp   vrefp3b   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_14  vrefp3b   vbp   vrefp3c   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
+Xrefp_15  vrefp3c   vbp   vdd       vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2
 
 * cascode gates
 * Each cascode branch is four units in series, so it carries a quarter
@@ -201,9 +238,9 @@ Xdut col out vref vbp vbn vcp vcn phi1 phi1_b phi1e phi1e_b phi2 phi2_b rst rst_
 set wr_singlescale
 set wr_vecnames
 
-* Xrefn_1, the lower unit of a reference pair, sees the sink's gate
+* Xrefn_3, the lowest unit of a reference string, sees the sink's gate
 * and source voltages, so its saturation voltage stands for the sink's.
-save all @m.xrefn_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save all @m.xrefn_3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * photocurrent trim
 * The full-scale step is trimmed on the first five periods by a secant
@@ -237,7 +274,7 @@ end
 alterparam iph = $photo
 reset
 tran 0.2n 17u 0 2n
-let vdsat_sink = @m.xrefn_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vdsat_sink = @m.xrefn_3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 wrdata step_wave.txt v(out) v(col) i(vdd) i(vcolumn) i(vref) vdsat_sink v(xdut.x) v(xdut.gn) v(xdut.gp) v(xpixel.pd) v(col_kit) v(xkit.pd)
 meas tran pd_dark_kit find v(xkit.pd) at=3469n
 echo "period          = 1e-6"      > step_times.txt

@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.fixture
 def sky130_text():
-    return (ROOT / "configs" / "sky130.toml").read_text()
+    return (CASES / "fixed_sky130.toml").read_text()
 
 
 @pytest.fixture

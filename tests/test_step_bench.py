@@ -92,14 +92,24 @@ def test_reference_devices_have_the_ratio_of_one_unit(sky130, prefix, role):
     size = sky130.sizes[role]
     units = _reference(prefix)
     assert units and all(unit == (kit[size["model"]]["spice"], size["w"], size["l"]) for _, unit in units)
+    assert len(units) == sky130.kit["sizing"]["reference_units"]
 
-    # every pair is an upper unit whose source is the drain of a lower unit, so the
-    # composite has as many units in series as in parallel
+    # the units form strings from the reference's drain to the rail, with as many
+    # strings in parallel as units in each string
     pins = [pin for pin, _ in units]
-    uppers = [pin for pin in pins if pin[2] not in ("vss", "vdd")]
-    lowers = [pin for pin in pins if pin[2] in ("vss", "vdd")]
-    assert len(uppers) == len(lowers) == len(units) // 2
-    assert sorted(pin[2] for pin in uppers) == sorted(pin[0] for pin in lowers)
+    rail = {pin[2] for pin in pins if pin[2] in ("vss", "vdd")}
+    assert len(rail) == 1
+    below = {pin[0]: pin[2] for pin in pins}
+    tops = [pin[0] for pin in pins if pin[0] not in {other[2] for other in pins}]
+    strings = []
+    for top in set(tops):
+        starts = [pin for pin in pins if pin[0] == top]
+        for start in starts:
+            length, node = 1, start[2]
+            while node not in rail:
+                node, length = below[node], length + 1
+            strings.append(length)
+    assert len(set(strings)) == 1 and strings[0] == len(strings)
 
 
 @pytest.mark.parametrize("role", ["inv_p", "src_col"])

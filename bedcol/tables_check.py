@@ -1,0 +1,151 @@
+# ==================================================================
+# tables_check.py  Tables against fresh single-point ngspice runs
+# ==================================================================
+
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from bedcol import BedcolError, spec as spec_file, tables
+
+# The point lies on each device's grid, so the table is read without
+# interpolation. The noise is read at 1 GHz, as in the table, because the
+# short pixel follower still carries flicker noise at 100 MHz.
+NOISE_FREQUENCY = 1e9
+LIMITS = {"id": 0.01, "gm": 0.02, "eps": 0.05}
+LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+@dataclass(frozen=True)
+class Result:
+    table: str
+    quantity: str
+    tabled: float
+    fresh: float
+    limit: float
+
+    @property
+    def error(self):
+        if self.fresh == 0:
+            return float("inf")
+        return self.tabled / self.fresh - 1
+
+    @property
+    def passed(self):
+        return abs(self.error) <= self.limit
+
+
+def point(kit, device):
+    """The check point of a device: the length of its grid nearest 1 um, VDS 0.6 V, VSB 0
+    and a VGS near 45 % of its sweep."""
+    settings = tables.grid(kit, device)
+    length = min(settings["lengths"], key=lambda value: abs(value - 1.0))
+    steps = round(0.45 * settings["vgs_max"] / settings["vgs_step"])
+    return {"length": length, "vds": 0.6, "vsb": 0.0, "vgs": round(steps * settings["vgs_step"], 6)}
+
+
+def deck(kit, process, temp):
+    """One device of each kind at its check point: an operating point and a .noise run."""
+    devices = kit["tables"]["devices"]
+    libraries = dict.fromkeys(tables.grid(kit, device).get("models", kit["models"]) for device in devices)
+    lines = [f"* table check, {process}, {temp:g} C"]
+    for library in libraries:
+        lines += tables.model_lines(kit, process, library)
+    lines += [f".temp {temp:g}"]
+    size = kit["size_scale"]
+    for index, device in enumerate(devices):
+        entry = kit["devices"][device]
+        sign = -1 if entry["kind"] == "pmos" else 1
+        at = point(kit, device)
+        width = tables.grid(kit, device)["width"]
+        lines += [f"Vgate{index} gate{index} 0 dc {sign * at['vgs']:g} ac 1",
+                  f"Vdrain{index} drain{index} 0 dc {sign * at['vds']:g}",
+                  f"Vsense{index} drain{index} sense{index} 0",
+                  f"Xm{index} sense{index} gate{index} 0 0 {entry['spice']} "
+                  f"w={width * size:.6g} l={at['length'] * size:.6g}",
+                  f"Hout{index} out{index} 0 Vsense{index} 1"]
+    lines += [".control", "set noaskquit", "op"]
+    for index, device in enumerate(devices):
+        spice = kit["devices"][device]["spice"]
+        for name in ("id", "gm"):
+            probe = kit["tables"]["probe"].format(instance=f"xm{index}", spice=spice, name=kit["tables"]["op"][name])
+            lines += [f"let value = {probe}", f"echo \"{name}{index} = $&value\""]
+    for index in range(len(devices)):
+        lines += [f"noise v(out{index}) vgate{index} lin 2 {NOISE_FREQUENCY:g} {2 * NOISE_FREQUENCY:g}",
+                  "setplot previous", "let value = onoise_spectrum[0]",
+                  f"echo \"noise{index} = $&value\"", "destroy all", "setplot const"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BedcolError(f"table check: unparsed line: {line}") from None
+    return found
+
+
+def compare(kit, process, temp, printed, root="."):
+    """Each device's table entry against what the fresh run printed."""
+    results = []
+    for index, device in enumerate(kit["tables"]["devices"]):
+        table = tables.load(kit["name"], device, process, temp, root)
+        name = table.path.name
+        for quantity in ("id", "gm", "noise"):
+            if f"{quantity}{index}" not in printed:
+                raise BedcolError(f"table check {process} {temp:g} C: the run printed no {quantity}{index}")
+        at = point(kit, device)
+        width = tables.grid(kit, device)["width"]
+        current = table.lookup("id_w", **at) * width
+        gm = table.lookup("gm_w", **at) * width
+        eps = table.lookup("eps", **at)
+        fresh_gm = abs(printed[f"gm{index}"])
+        if fresh_gm == 0:
+            raise BedcolError(f"table check {process} {temp:g} C: the run printed gm{index} = 0")
+        fresh_eps = printed[f"noise{index}"] ** 2 / (4 * tables.BOLTZMANN * (temp + 273.15) * fresh_gm)
+        results += [Result(name, "id", current, abs(printed[f"id{index}"]), LIMITS["id"]),
+                    Result(name, "gm", gm, fresh_gm, LIMITS["gm"]),
+                    Result(name, "eps", eps, fresh_eps, LIMITS["eps"])]
+    return results
+
+
+def run(kit_name, process, temp, root="."):
+    kit = tables.settings(kit_name)
+    folder = Path(root) / "build" / "tables" / kit_name / f"check_{process}_{tables._temperature_tag(temp)}"
+    tables.prepare_folder(kit, folder)
+    (folder / "check.sp").write_text(deck(kit, process, temp))
+    try:
+        result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, env=tables.environment(kit),
+                                capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise BedcolError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BedcolError(f"table check {process} {temp:g} C: ngspice did not finish in 10 minutes") from None
+    (folder / "check.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BedcolError(f"table check {process} {temp:g} C: ngspice failed (see {folder / 'check.log'})")
+    return compare(kit, process, temp, _figures(result.stdout), root)
+
+
+def main(kit_name, workers, root="."):
+    conditions = spec_file.load(kit_name, root).conditions()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        batches = list(pool.map(lambda pair: run(kit_name, *pair, root), conditions))
+    failed = 0
+    print(f"{'table':44s} {'quantity':8s} {'table':>11s} {'fresh':>11s} {'error':>8s} {'limit':>6s}")
+    for result in (item for batch in batches for item in batch):
+        verdict = "pass" if result.passed else "FAIL"
+        failed += not result.passed
+        print(f"{result.table:44s} {result.quantity:8s} {result.tabled:11.4e} {result.fresh:11.4e} "
+              f"{100 * result.error:7.2f}% {100 * result.limit:5.1f}% {verdict}")
+    total = sum(len(batch) for batch in batches)
+    print(f"table check {kit_name}: {total - failed} of {total} entries within their limits")
+    return 1 if failed else 0

@@ -1,0 +1,137 @@
+# ==================================================================
+# test_sizing.py  Sizing choices and the design record
+# ==================================================================
+
+import copy
+import json
+import math
+
+import pytest
+
+from bedcol import BedcolError, config as config_file, sizing, spec as spec_file
+
+from conftest import CASES, ROOT
+
+COLD = "ss_hot temp=-40"
+
+
+class ScaledTables(sizing.Tables):
+    """The committed tables, with one device's channel conductance scaled."""
+
+    def __init__(self, device, factor):
+        super().__init__("sky130", ROOT)
+        self.device, self.factor = device, factor
+
+    def __call__(self, device, process, temp):
+        table = super().__call__(device, process, temp)
+        if device != self.device:
+            return table
+        scaled = copy.copy(table)
+        scaled.data = dict(table.data, gds_s=table.data["gds_s"] * self.factor)
+        return scaled
+
+
+@pytest.fixture(scope="module")
+def context():
+    config = config_file.load(CASES / "fixed_sky130.toml", root=ROOT)
+    spec = spec_file.load("sky130", ROOT)
+    return {"kit": config.kit, "spec": spec, "look": sizing.Tables("sky130", ROOT), "bias": config.bias,
+            "pitch": config.pitch_um, "margins": dict(sizing.DEFAULT_MARGINS), "config": config}
+
+
+@pytest.fixture(scope="module")
+def design(context):
+    config = context["config"]
+    return {"topology": config.topology, "units": dict(config.units), "sizes": copy.deepcopy(config.sizes)}
+
+
+def _cold(context):
+    return [case for case in context["spec"].all_cases() if case.name == COLD]
+
+
+def _rst_tau(design, context, look):
+    point = sizing.operating_point(design, _cold(context)[0], context["kit"], look, context["bias"])
+    limit = point["switch_phase"]["rst"] / math.log(1 / sizing.SWITCH_SETTLING) * 0.8
+    return point["switch_tau"]["rst"], limit
+
+
+# ------------------------------------------------------------------
+# A table value just past a limit flips the size
+# ------------------------------------------------------------------
+
+def test_rst_switch_grows_when_its_table_conductance_falls_just_past_the_limit(context, design):
+    cases = _cold(context)
+    chosen = sizing.choose_switch(design, context, cases, ("sw_rst",), ("switch rst",))
+    assert chosen is not None
+    tau, limit = _rst_tau(chosen, context, context["look"])
+    assert tau <= limit
+
+    # tau goes as 1/gds, so these factors put the chosen size 1 % inside and 1 % past
+    inside = dict(context, look=ScaledTables("pfet_lvt", tau / limit / 0.99))
+    past = dict(context, look=ScaledTables("pfet_lvt", tau / limit / 1.01))
+    kept = sizing.choose_switch(design, inside, cases, ("sw_rst",), ("switch rst",))
+    grown = sizing.choose_switch(design, past, cases, ("sw_rst",), ("switch rst",))
+    area = lambda result: result["sizes"]["sw_rst"]["w"] * result["sizes"]["sw_rst"]["fingers"]
+    assert area(kept) == area(chosen)
+    assert area(grown) > area(chosen)
+
+
+# ------------------------------------------------------------------
+# Row bounds and the mismatch spread
+# ------------------------------------------------------------------
+
+def test_bounds_take_the_margin_inward():
+    row = spec_file.Row("settling", "step.settle_ns", None, 500, False, ())
+    assert sizing._bound(row, 0.1) == ("max", pytest.approx(450))
+    row = spec_file.Row("psrr", "psrr.psrr_db", 40, None, False, ())
+    assert sizing._bound(row, 0.1) == ("min", pytest.approx(44))
+
+
+def test_expected_maximum_of_twenty_samples():
+    # Blom: the largest of 20 normal draws sits near 1.87 sigma
+    assert sizing.expected_maximum(20) == pytest.approx(1.87, abs=0.01)
+    assert sizing.expected_maximum(40) > sizing.expected_maximum(20)
+
+
+def test_evaluate_holds_a_mismatch_row_to_its_spread(context, design):
+    spec = context["spec"]
+    rows = [row for row in spec.rows if row.name in ("supply_current", "supply_current_mismatch")]
+    cases = [case for case in spec.all_cases() if case.name == "tt"]
+    result = sizing.evaluate(design, context, cases, rows, switches=False)
+    nominal = result.figures["tt"]["step.idd_ua"]
+    spread = result.figures["tt"]["step.idd_ua:sigma"]
+    assert spread > 0
+    tight = dict(context, margins={"supply_current": 1 - (nominal + spread) / 3})
+    failures = sizing.evaluate(design, tight, cases, rows, switches=False).failures
+    assert [failure[0] for failure in failures] == ["supply_current_mismatch"]
+
+
+# ------------------------------------------------------------------
+# Configuration and design record
+# ------------------------------------------------------------------
+
+def test_sized_configuration_without_a_record_is_refused(tmp_path):
+    (tmp_path / "configs").mkdir()
+    path = tmp_path / "configs" / "sky130.toml"
+    path.write_text((ROOT / "configs" / "sky130.toml").read_text())
+    with pytest.raises(BedcolError, match="run 'bedcol size"):
+        config_file.load(path, root=tmp_path)
+    assert config_file.load(path, root=tmp_path, need_design=False).sizes == {}
+
+
+def test_garbled_design_record_is_refused(tmp_path):
+    path = tmp_path / "sky130.toml"
+    path.write_text((ROOT / "configs" / "sky130.toml").read_text())
+    record = tmp_path / "build" / "sky130" / "design.json"
+    record.parent.mkdir(parents=True)
+    record.write_text(json.dumps({"slice": {"topology": "cascode"}}))
+    with pytest.raises(BedcolError, match="not a design record"):
+        config_file.load(path, root=tmp_path)
+
+
+def test_margin_outside_zero_to_one_is_refused(tmp_path):
+    path = tmp_path / "sky130.toml"
+    path.write_text((ROOT / "configs" / "sky130.toml").read_text().replace("settling       = 0.10",
+                                                                            "settling       = 1.5"))
+    with pytest.raises(BedcolError, match="must lie from 0 up to 1"):
+        config_file.load(path, root=tmp_path, need_design=False)

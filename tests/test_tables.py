@@ -1,0 +1,353 @@
+# ==================================================================
+# test_tables.py  gm/ID table files, look-up, check and charts
+# ==================================================================
+
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from bedcol import BedcolError, charts, tables, tables_check
+
+DEVICE = "nfet_lvt"
+SPICE = "sky130_fd_pr__nfet_01v8_lvt"
+PROCESS = "tt"
+TEMP = 27.0
+WIDTH = 2.0
+VTH = 0.3
+SLOPE = 0.04          # n*UT of the weak-inversion exponential (V)
+HEADER_LINES = 17     # title, three notes and one line per column
+
+
+# ------------------------------------------------------------------
+# Synthetic device
+# ------------------------------------------------------------------
+
+def drain(length, vds, vgs):
+    """Square-law current above VTH and an exponential below it, per um of width."""
+    k = 2e-4 / length
+    modulation = 0.1 / length
+    if vgs > VTH:
+        current, gm = k * (vgs - VTH) ** 2, 2 * k * (vgs - VTH)
+    else:
+        current = 1e-9 / length * math.exp((vgs - VTH) / SLOPE)
+        gm = current / SLOPE
+    scale = 1 + modulation * vds
+    return current * scale, gm * scale, modulation * current
+
+
+@pytest.fixture
+def kit():
+    """The SKY130 kit cut down to 2 lengths, 1 VSB, 2 VDS and 5 VGS points."""
+    result = copy.deepcopy(tables.settings("sky130"))
+    result["tables"].update(devices=[DEVICE], width=WIDTH, lengths=[0.5, 1.0], vsb=[0.0],
+                            vds=[0.3, 0.6], vgs_step=0.2, vgs_max=0.8)
+    return result
+
+
+def rows(kit):
+    grid = tables.grid(kit, DEVICE)
+    steps = round(grid["vgs_max"] / grid["vgs_step"])
+    result = []
+    for vsb in grid["vsb"]:
+        for vds in grid["vds"]:
+            for step in range(steps + 1):
+                vgs = step * grid["vgs_step"]
+                for length in grid["lengths"]:
+                    current, gm, gds = drain(length, vds, vgs)
+                    result.append([length, vsb, vds, vgs, current, gm, gds, 0.2 * gm,
+                                   (1.0 + 1.5 * length) * 1e-15, 0.3e-15, VTH, 0.8 + vgs, 1e-10])
+    return result
+
+
+def write(kit, root, process=PROCESS, temp=TEMP, table_rows=None):
+    path = tables.table_path("sky130", SPICE, PROCESS, TEMP, root)
+    tables.write_table(path, kit, DEVICE, process, temp, rows(kit) if table_rows is None else table_rows)
+    return path
+
+
+def rounded(value):
+    return float(f"{value:.4g}")
+
+
+# ------------------------------------------------------------------
+# Round trip
+# ------------------------------------------------------------------
+
+def test_table_reads_back_its_axes_and_title(kit, tmp_path):
+    table = tables.read_table(write(kit, tmp_path))
+    assert (table.kit, table.spice, table.process, table.temp) == ("sky130", SPICE, PROCESS, TEMP)
+    assert table.lengths.tolist() == [0.5, 1.0]
+    assert table.vsb.tolist() == [0.0]
+    assert table.vds.tolist() == [0.3, 0.6]
+    assert table.vgs == pytest.approx([0.0, 0.2, 0.4, 0.6, 0.8])
+    assert table.data["id_a"].shape == (2, 1, 2, 5)
+
+
+def test_values_round_trip_to_four_digits(kit, tmp_path):
+    table = tables.read_table(write(kit, tmp_path))
+    for row in rows(kit):
+        a = list(table.lengths).index(row[0])
+        c = list(table.vds).index(row[2])
+        d = int(np.argmin(abs(table.vgs - row[3])))
+        for column, name in enumerate(tables.COLUMNS[4:], 4):
+            assert table.data[name][a, 0, c, d] == rounded(row[column]), name
+
+
+def test_lookup_at_a_grid_point_gives_the_grid_value(kit, tmp_path):
+    table = tables.read_table(write(kit, tmp_path))
+    current, gm, gds = drain(0.5, 0.3, 0.6)
+    assert table.lookup("id_w", 0.5, 0.3, vgs=0.6) == rounded(current)
+    assert table.value("gm_gds", 0.5, 0.3, 0.6) == pytest.approx(gm / gds, rel=1e-3)
+    assert table.lookup("gm_id", 1.0, 0.6, vgs=0.8) == pytest.approx(2 / 0.5, rel=1e-3)
+
+
+def test_lookup_between_lengths_is_linear_in_log_length(kit, tmp_path):
+    table = tables.read_table(write(kit, tmp_path))
+    short = table.lookup("id_w", 0.5, 0.6, vgs=0.6)
+    long = table.lookup("id_w", 1.0, 0.6, vgs=0.6)
+    assert table.lookup("id_w", math.sqrt(0.5), 0.6, vgs=0.6) == pytest.approx((short + long) / 2)
+
+
+def test_lookup_inverts_gm_id(kit, tmp_path):
+    # At L 1 um gm/ID is 2/(VGS - VTH), 6.667 at 0.6 V and 4 at 0.8 V. A gm/ID of 5
+    # lies 0.625 of the way between them, at VGS 0.725 V, where the straight line
+    # between the two currents gives k*(1 + 0.1*0.6)*(0.09 + 0.625*0.16).
+    table = tables.read_table(write(kit, tmp_path))
+    assert table.lookup("vgs", 1.0, 0.6, gm_id=5.0) == pytest.approx(0.725, rel=1e-3)
+    assert table.lookup("id_w", 1.0, 0.6, gm_id=5.0) == pytest.approx(2e-4 * 1.06 * 0.19, rel=1e-3)
+
+
+def test_lookup_takes_the_strong_inversion_crossing(kit, tmp_path):
+    # gm/ID is 25 in weak inversion and 20 at 0.4 V, so 22 is met only on the
+    # falling edge from 0.2 V to 0.4 V.
+    table = tables.read_table(write(kit, tmp_path))
+    assert table.lookup("vgs", 1.0, 0.6, gm_id=22.0) == pytest.approx(0.32, rel=1e-3)
+
+
+# ------------------------------------------------------------------
+# Refused look-ups
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("length, vds, vsb, message", [
+    (2.0, 0.6, 0.0, "L 2 is outside the table"),
+    (0.4, 0.6, 0.0, "L 0.4 is outside the table"),
+    (1.0, 0.9, 0.0, "VDS 0.9 is outside the table"),
+    (1.0, 0.1, 0.0, "VDS 0.1 is outside the table"),
+    (1.0, 0.6, 0.3, "VSB 0.3 is outside the table"),
+])
+def test_lookup_refuses_a_point_outside_the_table(kit, tmp_path, length, vds, vsb, message):
+    table = tables.read_table(write(kit, tmp_path))
+    with pytest.raises(BedcolError, match=message):
+        table.lookup("id_w", length, vds, vsb, vgs=0.6)
+
+
+def test_lookup_refuses_a_vgs_outside_the_sweep(kit, tmp_path):
+    table = tables.read_table(write(kit, tmp_path))
+    with pytest.raises(BedcolError, match="VGS 1.2 is outside the table"):
+        table.lookup("id_w", 1.0, 0.6, vgs=1.2)
+
+
+@pytest.mark.parametrize("target", [30.0, 1.0])
+def test_lookup_refuses_a_gm_id_never_reached(kit, tmp_path, target):
+    table = tables.read_table(write(kit, tmp_path))
+    with pytest.raises(BedcolError, match=f"gm_id {target:g} is not reached at L 1 um, VDS 0.6 V"):
+        table.lookup("vgs", 1.0, 0.6, gm_id=target)
+
+
+def test_lookup_refuses_an_unknown_quantity_or_two_keys(kit, tmp_path):
+    table = tables.read_table(write(kit, tmp_path))
+    with pytest.raises(BedcolError, match="no quantity 'fmax'"):
+        table.lookup("fmax", 1.0, 0.6, vgs=0.6)
+    with pytest.raises(BedcolError, match="exactly one"):
+        table.lookup("id_w", 1.0, 0.6, vgs=0.6, gm_id=10)
+
+
+# ------------------------------------------------------------------
+# Garbled files
+# ------------------------------------------------------------------
+
+def _field(lines, index, column, text):
+    fields = lines[index].split("\t")
+    fields[column] = text
+    lines[index] = "\t".join(fields)
+
+
+def _drop_header(lines):
+    lines[:] = [line for line in lines if not line.startswith("#")]
+
+
+def _drop_process(lines):
+    lines[0] = lines[0].split(" process")[0] + ", process"
+
+
+def _rename_column(lines):
+    lines[HEADER_LINES] = lines[HEADER_LINES].replace("gm_s", "gm")
+
+
+def _keep_column_line(lines):
+    del lines[HEADER_LINES + 1:]
+
+
+def _short_row(lines):
+    lines[HEADER_LINES + 3] = lines[HEADER_LINES + 3].rsplit("\t", 1)[0]
+
+
+def _repeat_row(lines):
+    # The next row holds the same point at the other length.
+    lines[HEADER_LINES + 4] = lines[HEADER_LINES + 3]
+
+
+GARBLED = {
+    "no header":       (_drop_header, "not a bedcol gm/ID table"),
+    "garbled title":   (_drop_process, "garbled title line"),
+    "column line":     (_rename_column, "the column line must be l_um vsb_v"),
+    "no rows":         (_keep_column_line, "no rows"),
+    "non-number":      (lambda lines: _field(lines, HEADER_LINES + 3, 5, "1.2.3"), r":21: unparsed line"),
+    "missing column":  (_short_row, ":21: 12 columns, expected 13"),
+    "missing point":   (lambda lines: lines.pop(HEADER_LINES + 5),
+                        "19 rows do not fill the grid of 2 x 1 x 2 x 5 points"),
+    "extra point":     (lambda lines: lines.append(lines[-1]),
+                        "21 rows do not fill the grid of 2 x 1 x 2 x 5 points"),
+    "repeated point":  (_repeat_row, "a point is repeated or missing"),
+    "not a number":    (lambda lines: _field(lines, HEADER_LINES + 6, 6, "nan"), "not a finite number"),
+    "infinite":        (lambda lines: _field(lines, HEADER_LINES + 6, 4, "inf"), "not a finite number"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_table_is_refused(kit, tmp_path, case):
+    edit, message = GARBLED[case]
+    path = write(kit, tmp_path)
+    lines = path.read_text().splitlines()
+    edit(lines)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BedcolError, match=message):
+        tables.read_table(path)
+
+
+def test_missing_table_is_refused(tmp_path):
+    with pytest.raises(BedcolError, match="no such gm/ID table; run 'bedcol tables KIT'"):
+        tables.read_table(tmp_path / "tables" / "sky130" / "absent.tsv")
+
+
+def test_load_finds_the_table_by_its_name(kit, tmp_path):
+    write(kit, tmp_path)
+    assert tables.load("sky130", DEVICE, PROCESS, TEMP, tmp_path).lengths.tolist() == [0.5, 1.0]
+
+
+@pytest.mark.parametrize("process, temp, named", [("ss", TEMP, "ss 27 C"), (PROCESS, 85.0, "tt 85 C")])
+def test_load_refuses_a_table_titled_for_another_condition(kit, tmp_path, process, temp, named):
+    write(kit, tmp_path, process=process, temp=temp)
+    with pytest.raises(BedcolError, match=f"its title names sky130 {SPICE} {named}, not sky130 {SPICE} tt 27 C"):
+        tables.load("sky130", DEVICE, PROCESS, TEMP, tmp_path)
+
+
+def test_load_refuses_an_unknown_device(tmp_path):
+    with pytest.raises(BedcolError, match="kit 'sky130' has no device 'nfet_03v3'"):
+        tables.load("sky130", "nfet_03v3", PROCESS, TEMP, tmp_path)
+
+
+# ------------------------------------------------------------------
+# Table check
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("quantity", ["id", "gm", "eps"])
+@pytest.mark.parametrize("margin, passed", [(0.0001, False), (-0.0001, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_result_just_past_and_just_inside_its_limit(quantity, margin, passed, sign):
+    limit = tables_check.LIMITS[quantity]
+    fresh = 3.7e-6
+    result = tables_check.Result("t.tsv", quantity, fresh * (1 + sign * (limit + margin)), fresh, limit)
+    assert result.error == pytest.approx(sign * (limit + margin))
+    assert result.passed is passed
+
+
+def test_result_against_a_zero_fresh_value_fails():
+    assert not tables_check.Result("t.tsv", "id", 1e-6, 0.0, tables_check.LIMITS["id"]).passed
+
+
+def test_check_point_lies_on_the_grid(kit):
+    assert tables_check.point(kit, DEVICE) == {"length": 1.0, "vds": 0.6, "vsb": 0.0, "vgs": 0.4}
+
+
+def printed(kit, tmp_path, id_scale=1.0):
+    """What a fresh run would print if it agreed with the table at the check point."""
+    table = tables.load("sky130", DEVICE, PROCESS, TEMP, tmp_path)
+    at = tables_check.point(kit, DEVICE)
+    gm = table.lookup("gm_w", **at) * WIDTH
+    noise = math.sqrt(4 * tables.BOLTZMANN * (TEMP + 273.15) * gm * table.lookup("eps", **at))
+    return {"id0": table.lookup("id_w", **at) * WIDTH * id_scale, "gm0": gm, "noise0": noise}
+
+
+def test_compare_passes_a_run_that_agrees(kit, tmp_path):
+    write(kit, tmp_path)
+    results = tables_check.compare(kit, PROCESS, TEMP, printed(kit, tmp_path), tmp_path)
+    assert [result.quantity for result in results] == ["id", "gm", "eps"]
+    assert all(result.passed and abs(result.error) < 1e-9 for result in results)
+    assert results[0].fresh == pytest.approx(rounded(drain(1.0, 0.6, 0.4)[0]) * WIDTH)
+
+
+def test_compare_fails_a_current_three_percent_off(kit, tmp_path):
+    write(kit, tmp_path)
+    results = tables_check.compare(kit, PROCESS, TEMP, printed(kit, tmp_path, id_scale=1.03), tmp_path)
+    assert [result.passed for result in results] == [False, True, True]
+
+
+@pytest.mark.parametrize("missing", ["id0", "gm0", "noise0"])
+def test_compare_refuses_a_run_that_printed_no_figure(kit, tmp_path, missing):
+    write(kit, tmp_path)
+    figures = printed(kit, tmp_path)
+    del figures[missing]
+    with pytest.raises(BedcolError, match=f"table check tt 27 C: the run printed no {missing}"):
+        tables_check.compare(kit, PROCESS, TEMP, figures, tmp_path)
+
+
+def test_compare_refuses_a_run_that_printed_zero_gm(kit, tmp_path):
+    write(kit, tmp_path)
+    figures = dict(printed(kit, tmp_path), gm0=0.0)
+    with pytest.raises(BedcolError, match="printed gm0 = 0"):
+        tables_check.compare(kit, PROCESS, TEMP, figures, tmp_path)
+
+
+def test_compare_refuses_a_missing_table(kit, tmp_path):
+    with pytest.raises(BedcolError, match="no such gm/ID table"):
+        tables_check.compare(kit, PROCESS, TEMP, {"id0": 1.0, "gm0": 1.0, "noise0": 1.0}, tmp_path)
+
+
+# ------------------------------------------------------------------
+# Charts
+# ------------------------------------------------------------------
+
+def test_charts_draw_one_png_per_table(kit, tmp_path):
+    source = write(kit, tmp_path)
+    written = charts.write("sky130", tmp_path)
+    assert written == [tmp_path / "build" / "charts" / "sky130" / f"{source.stem}.png"]
+    assert written[0].stat().st_size > 0
+    assert written[0].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_charts_skip_points_without_current(kit, tmp_path):
+    table_rows = rows(kit)
+    for row in table_rows:
+        if row[3] == 0:
+            row[4] = 0.0
+    vds, vsb, curves = charts.curves(tables.read_table(write(kit, tmp_path, table_rows=table_rows)))
+    assert (vds, vsb) == (0.6, 0.0)
+    assert [length for length, *_ in curves] == [0.5, 1.0]
+    for length, current, gm_id, gm_gds in curves:
+        assert len(current) == len(gm_id) == len(gm_gds) == 4
+        assert (current > 0).all()
+        assert gm_id[-1] == pytest.approx(2 / 0.5, rel=1e-3)
+
+
+def test_charts_take_the_nearest_vds(kit, tmp_path):
+    kit["tables"]["vds"] = [0.3, 0.8]
+    vds, _, _ = charts.curves(tables.read_table(write(kit, tmp_path)))
+    assert vds == 0.8
+
+
+def test_charts_refuse_a_kit_without_tables(tmp_path):
+    with pytest.raises(BedcolError, match="kit 'sky130' has no gm/ID tables"):
+        charts.write("sky130", tmp_path)

@@ -92,7 +92,7 @@ Table 3 lists the figures that the post script prints. A column step, in the mea
 | settle_dark_ns, settle_full_ns, settle_ns | settling to 3 mV in the long repeat of each period, and the greater |
 | idd_dark_ua, idd_full_ua, idd_ua | mean of the vdd current plus the sink's drain current (the current of the 0 V source Vcolumn between the pixel and the column line) plus the magnitude of vref's net charge, per period, and the greater; the pixel supplies are not read |
 | dark_drift_mv_per_us | magnitude of the column's slope from 500 ns after the start of the dark repeat's long phi2 to its end |
-| sink_headroom_mv | the column's lowest level in the full-scale period less the saturation voltage of Xrefn_1, the lower unit of the reference pair, which sees the sink's gate and source voltages |
+| sink_headroom_mv | the column's lowest level in the full-scale period less the saturation voltage of Xrefn_3, the lowest unit of a reference string, which sees the sink's gate and source voltages |
 | pd_dark_v, pd_dark_kit_v, col_dark_kit_v, col_full_kit_v, dvcol_kit_mv, dark_drift_kit_mv_per_us, junction_ff | the two pixels side by side, and the kit junction's capacitance at the kit pixel's dark level from a 1 kHz small-signal run |
 
 ### 5.4 Step rows before and after the bench change
