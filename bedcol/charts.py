@@ -56,7 +56,9 @@ def draw(table, path):
 
 def write(kit, root="."):
     tables.settings(kit)
-    sources = sorted(path for path in (Path(root) / "tables" / kit).glob("*.tsv") if not path.name.startswith("mismatch_"))
+    # The mismatch and off-state tables have no gm/ID curves.
+    sources = sorted(path for path in (Path(root) / "tables" / kit).glob("*.tsv")
+                     if not path.name.startswith("mismatch_") and not path.name.endswith("_off.tsv"))
     if not sources:
         raise BedcolError(f"kit '{kit}' has no gm/ID tables under {Path(root) / 'tables' / kit}; "
                           f"run 'bedcol tables {kit}'")

@@ -67,20 +67,41 @@ def gain_error_pct(gain, nominal=2.0):
 # Settling
 # ------------------------------------------------------------------
 
-def single_pole_settling(tau, travel, band, slew=0.0):
+def single_pole_settling(tau, travel, band, slew=0.0, drift=0.0, hold=5e-6):
     """Time for a single pole to bring a travel inside the band, after a slew time;
-    a travel of 100 bands gives tau*ln(100)."""
+    a travel of 100 bands gives tau*ln(100).
+
+    With a drift (V/s), the band is about the output at the end of a hold of `hold`
+    seconds, and the drift takes the same sense as the tail, which is the worst case:
+    the time is the first t with travel*exp(-t/tau) + drift*(hold - t) <= band."""
     if tau <= 0:
         raise ValueError(f"settling time constant must be positive, not {tau}")
-    if abs(travel) <= band:
+    drift = abs(drift)
+    if drift == 0:
+        if abs(travel) <= band:
+            return slew
+        return slew + tau * math.log(abs(travel) / band)
+
+    def outside(time):
+        return abs(travel) * math.exp(-time / tau) + drift * (hold - time) - band
+
+    if outside(0) <= 0:
         return slew
-    return slew + tau * math.log(abs(travel) / band)
+    if outside(hold) > 0:
+        return math.inf
+    low, high = 0.0, hold
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if outside(middle) > 0 else (low, middle)
+    return slew + high
 
 
-def two_pole_settling(tau, tau_column, step, travel, band, span=5e-6, points=50001):
+def two_pole_settling(tau, tau_column, step, travel, band, span=5e-6, points=50001, drift=0.0):
     """Last time at which the output lies outside the band about its final value, for
     an output pole tau fed by a column pole tau_column (a step of `step` at the output)
-    and a first-order travel of the output's own."""
+    and a first-order travel of the output's own. The final value is the output at
+    the end of `span`; a drift (V/s) adds drift*(span - t) to the error, in the worst
+    sense."""
     if tau <= 0:
         raise ValueError(f"settling time constant must be positive, not {tau}")
     time = np.linspace(0, span, points)
@@ -88,7 +109,8 @@ def two_pole_settling(tau, tau_column, step, travel, band, span=5e-6, points=500
         tau_column = tau * 0.999
     follow = 1 - (tau * np.exp(-time / tau) - tau_column * np.exp(-time / tau_column)) / (tau - tau_column)
     output = step * follow + travel * (1 - np.exp(-time / tau))
-    outside = np.nonzero(np.abs(output - (step + travel)) > band)[0]
+    error = np.abs(output - (step + travel)) + abs(drift) * (span - time)
+    outside = np.nonzero(error > band)[0]
     if len(outside) == 0:
         return 0.0
     if outside[-1] == points - 1:
@@ -139,6 +161,21 @@ def transfer(network, gm_n, gm_p, rout):
     drive = np.array([n["cs"], n["ccoln"], n["ccolp"], 0.0])
     x, gate_n, gate_p, out = np.linalg.solve(matrix, drive)
     return -out
+
+
+def leak_drift(network, gm_n, gm_p, rout, i_gn=0.0, i_gp=0.0):
+    """Output slope (V/s) in the hold of phi2 when currents i_gn and i_gp (A) leak
+    onto the floating gates, with the column held. The charge network of transfer()
+    takes the leaked charge in place of the column's."""
+    n = network
+    matrix = np.array([
+        [n["cs"] + n["cf"] + n["cpx"] + n["ccn"] + n["ccp"], -n["ccn"], -n["ccp"], -n["cf"]],
+        [-n["ccn"], n["ccn"] + n["cgn"] + n["cnp"] + n["cno"] + n["ccoln"], -n["cnp"], -n["cno"]],
+        [-n["ccp"], -n["cnp"], n["ccp"] + n["cgp"] + n["cnp"] + n["cpo"] + n["ccolp"], -n["cpo"]],
+        [0.0, gm_n, gm_p, 1 / rout],
+    ])
+    x, gate_n, gate_p, out = np.linalg.solve(matrix, np.array([0.0, i_gn, i_gp, 0.0]))
+    return float(out)
 
 
 def feedback(network, gm_n, gm_p):

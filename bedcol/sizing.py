@@ -27,6 +27,10 @@ READ_SPAN  = AZ + 10e-9 + PHI2   # from the auto-zero opening to the output read
 INPUT_VDS  = 0.2          # |VDS| the bench cascode bias leaves each input device (0.18 and 0.21 V at tt)
 BRANCHES   = 2.5          # bench reference branches in units of ibias: vbn, vbp, two quarter-current cascode branches
 PHASE_LINES = 8
+HOLD       = 5e-6         # the long phi2 of the step bench, whose end is the settled value
+# |VDS| across the open bias switch in phi2: gp follows x, which stands 12.8 mV
+# above vref in phi2 (extracted sized slice, ff, 85 C, 1.32 V, signoff sim).
+BIAS_HOLD_VDS = 0.015
 
 DEFAULT_MARGINS = {"settling": 0.10, "gain_error": 0.2, "supply_current": 0.1, "noise": 0.15, "offset": 0.2,
                    "width": 0.0, "area": 0.05}
@@ -44,6 +48,12 @@ class Tables:
         if "mismatch" not in self._cache:
             self._cache["mismatch"] = tables.read_mismatch(self.kit_name, self.root)
         return self._cache["mismatch"]
+
+    def off(self, device, process, temp):
+        key = ("off", device, process, temp)
+        if key not in self._cache:
+            self._cache[key] = tables.load_off(self.kit_name, device, process, temp, self.root)
+        return self._cache[key]
 
     def __call__(self, device, process, temp):
         key = (device, process, temp)
@@ -105,6 +115,34 @@ def _switch_resistance(table, kit, device, size, vgs, vsb):
     vgs = min(vgs, grid["vgs_max"])
     gds = table.value("gds_w", size["l"], grid["vds"][0], vgs, _clamp(vsb, grid["vsb"])) * _width(size)
     return 1 / gds if gds > 0 else math.inf
+
+
+def _leak(look, kit, case, size, vgs_off, vsb, vds):
+    """Drain current of an open switch from the off-state table, each voltage
+    clamped to the grid toward the side that leaks more."""
+    table = look.off(size["model"], case.process, case.temp)
+    off = tables.off_grid(kit, size["model"])
+    vgs_off = min(max(vgs_off, 0.0), off["vgs_max"])
+    vsb = min(max(vsb, 0.0), max(off["vsb"]))
+    vds = min(max(vds, min(off["vds"])), max(off["vds"]))
+    return table.leak(size["l"], vds, vgs_off, vsb) * _width(size)
+
+
+def hold_leaks(point, case, kit, look, sizes, vref):
+    """Currents of the open bias and auto-zero switches onto gp and gn in the hold.
+    The NMOS half has its gate at 0 V and its source at the lower terminal, the PMOS
+    half its gate at vdd and its source at the higher one."""
+    vdd, vbp, v_az = case.vdd, point["vbp"], point["v_az"]
+    leaks = {
+        "sw_bp_n": _leak(look, kit, case, sizes["sw_bp_n"], vbp, vbp, BIAS_HOLD_VDS),
+        "sw_bp_p": _leak(look, kit, case, sizes["sw_bp_p"], vdd - vbp, vdd - vbp, BIAS_HOLD_VDS),
+    }
+    # The output holds near vref in a dark period and a full step below it.
+    low, high = min(v_az, vref - GAIN * STEP), max(v_az, vref)
+    swing = max(abs(vref - v_az), abs(vref - GAIN * STEP - v_az))
+    leaks["sw_az_n"] = _leak(look, kit, case, sizes["sw_az_n"], low, low, swing)
+    leaks["sw_az_p"] = _leak(look, kit, case, sizes["sw_az_p"], vdd - high, vdd - high, swing)
+    return leaks
 
 
 def operating_point(design, case, kit, look, bias):
@@ -279,6 +317,14 @@ def operating_point(design, case, kit, look, bias):
     point["gm_sink"] = sink_mean["gm"]
     point["gm_id_sink"] = sink_mean["gm_id"]
     point["eps_sink"] = sink_mean["eps"]
+
+    # leakage onto the floating gates in the hold, each in its worst sense
+    leaks = hold_leaks(point, case, kit, look, sizes, vref)
+    point["leak_pa"] = {role: value * 1e12 for role, value in leaks.items()}
+    i_gn, i_gp = leaks["sw_az_n"] + leaks["sw_az_p"], leaks["sw_bp_n"] + leaks["sw_bp_p"]
+    point["drift_gn_mv_per_us"] = 1e-3 * abs(eq.leak_drift(network, n["gm"], p["gm"], rout, i_gn=i_gn))
+    point["drift_gp_mv_per_us"] = 1e-3 * abs(eq.leak_drift(network, n["gm"], p["gm"], rout, i_gp=i_gp))
+    point["drift_mv_per_us"] = point["drift_gn_mv_per_us"] + point["drift_gp_mv_per_us"]
     return point
 
 
@@ -293,8 +339,10 @@ def case_vpix(case, kit):
 def _settling(point, bias):
     vref = bias["vref"]
     travel = vref - point["v_az"]
-    dark = eq.single_pole_settling(point["tau"], travel, BAND)
-    full = eq.two_pole_settling(point["tau"], point["tau_column"], -point["gain"] * STEP, travel, BAND)
+    drift = point["drift_mv_per_us"] * 1e3
+    dark = eq.single_pole_settling(point["tau"], travel, BAND, drift=drift, hold=HOLD)
+    full = eq.two_pole_settling(point["tau"], point["tau_column"], -point["gain"] * STEP, travel, BAND, span=HOLD,
+                                drift=drift)
     return dark * 1e9, full * 1e9
 
 
@@ -464,6 +512,7 @@ TRACKING_LIMIT = 0.020    # V across the auto-zero switch at its opening
 X_RESIDUAL     = 0.020    # V of the column's fall left on x at the end of phi1
 AZ_RINGING     = 0.20     # share of the auto-zero loop's ringing left when it opens
 SWITCH_SETTLING = 1e-3    # share of a step left on a switched node at the end of its phase
+HOLD_DRIFT     = 0.1      # share of the settling band that each gate's leakage may move the output in the hold
 
 
 @dataclass
@@ -511,6 +560,10 @@ def evaluate(design, context, cases=None, rows=None, switches=True, strict=1.0):
         extra["x_residual_mv"] = residual * 1e3
         if residual > X_RESIDUAL * strict:
             failures.append(("x residual", case.name, residual, X_RESIDUAL))
+        for gate, criterion in (("gn", "hold drift gn"), ("gp", "hold drift gp")):
+            moved = point[f"drift_{gate}_mv_per_us"] * 1e-3 * HOLD * 1e6
+            if moved > HOLD_DRIFT * BAND * strict:
+                failures.append((criterion, case.name, moved, HOLD_DRIFT * BAND))
         for name in ("bp", "rst", "f2"):
             limit = point["switch_phase"][name] / math.log(1 / SWITCH_SETTLING) * strict
             if point["switch_tau"][name] > limit:
@@ -549,6 +602,7 @@ def _start(kit, topology):
     n_model, p_model = sizing["inverter_n"], sizing["inverter_p"]
     switch_l = sizing["switch_l"]
     widest = max(sizing["switch_w"])
+    hold_l = min(sizing.get("hold_switch_l", [switch_l]))
 
     def mos(model, w, l, fingers=1):
         return {"model": model, "w": w, "l": l, "fingers": fingers}
@@ -556,10 +610,10 @@ def _start(kit, topology):
     sizes = {
         "inv_n":   mos(n_model, 4.0, 1.0),
         "inv_p":   mos(unit_p["model"], unit_p["w"], unit_p["l"], 12),
-        "sw_az_n": mos(n_model, widest, switch_l, 2),
-        "sw_az_p": mos(p_model, widest, switch_l, 2),
-        "sw_bp_n": mos(n_model, widest, switch_l),
-        "sw_bp_p": mos(p_model, widest, switch_l),
+        "sw_az_n": mos(n_model, widest, hold_l, 2),
+        "sw_az_p": mos(p_model, widest, hold_l, 2),
+        "sw_bp_n": mos(n_model, widest, hold_l),
+        "sw_bp_p": mos(p_model, widest, hold_l),
         "sw_x":    mos(p_model, widest, switch_l, 2),
         "sw_rst":  mos(p_model, widest, switch_l),
         "sw_f2_n": mos(n_model, widest, switch_l),
@@ -592,16 +646,18 @@ def _rows(spec, *names):
     return [row for row in spec.rows if row.name in names]
 
 
-def choose_switch(design, context, cases, roles, criteria):
-    """The narrowest size, one for every role given, that meets the criteria at every
-    case; None when even the widest misses."""
+def choose_switch(design, context, cases, roles, criteria, lengths=None):
+    """The size of least gate area, one for every role given, that meets the criteria
+    at every case; None when even the widest misses. The lengths default to the kit's
+    switch length alone."""
     sizing = context["kit"]["sizing"]
-    options = sorted(((w, fingers) for w in sizing["switch_w"] for fingers in sizing["switch_fingers"]),
-                     key=lambda pair: (pair[0] * pair[1], pair[1]))
-    for w, fingers in options:
+    lengths = lengths or [sizing["switch_l"]]
+    options = sorted(((w, fingers, l) for w in sizing["switch_w"] for fingers in sizing["switch_fingers"]
+                      for l in lengths), key=lambda size: (size[0] * size[1] * size[2], size[1], size[2]))
+    for w, fingers, l in options:
         trial = design
         for role in roles:
-            trial = _with(trial, role, w=w, fingers=fingers)
+            trial = _with(trial, role, w=w, fingers=fingers, l=l)
         # Sized to 80 % of each limit, so that the currents chosen later keep them.
         failures = evaluate(trial, context, cases, [], strict=0.8).failures
         if not any(failure[0] in criteria for failure in failures):
@@ -651,17 +707,21 @@ def search(context, topology, log):
     log(f"{topology}: inverter NMOS {design['sizes']['inv_n']['w']:g}/{design['sizes']['inv_n']['l']:g} um")
 
     # switches, narrowest first, each against its own criterion
-    groups = [(("sw_x",), ("x residual",)), (("sw_az_n", "sw_az_p"), ("auto-zero tracking", "auto-zero ringing")),
-              (("sw_bp_n", "sw_bp_p"), ("switch bp",)), (("sw_rst",), ("switch rst",)),
-              (("sw_f2_n", "sw_f2_p"), ("switch f2",))]
-    for roles, criterion in groups:
-        chosen = choose_switch(design, context, cases, roles, criterion)
+    # The auto-zero and bias switches hold floating gates in phi2, so their
+    # lengths are open as well, for the leakage of the hold.
+    hold = sizing.get("hold_switch_l", [sizing["switch_l"]])
+    groups = [(("sw_x",), ("x residual",), None),
+              (("sw_az_n", "sw_az_p"), ("auto-zero tracking", "auto-zero ringing", "hold drift gn"), hold),
+              (("sw_bp_n", "sw_bp_p"), ("switch bp", "hold drift gp"), hold), (("sw_rst",), ("switch rst",), None),
+              (("sw_f2_n", "sw_f2_p"), ("switch f2",), None)]
+    for roles, criterion, lengths in groups:
+        chosen = choose_switch(design, context, cases, roles, criterion, lengths)
         if chosen is None:
             log(f"{topology}: no switch size meets {' and '.join(criterion)}")
             met = False
         else:
             design = chosen
-    log(f"{topology}: switches " + ", ".join(f"{role} {_width(design['sizes'][role]):g}"
+    log(f"{topology}: switches " + ", ".join(f"{role} {_width(design['sizes'][role]):g}/{design['sizes'][role]['l']:g}"
                                               for role in design["sizes"] if role.startswith("sw_")))
 
     # currents, smallest total first
@@ -770,6 +830,7 @@ def record(config, root=".", log=print):
         values["network_ff"] = {key: value * 1e15 for key, value in point["network"].items()}
         values["switch_ohm"] = point["switch_ohm"]
         values["switch_tau_ns"] = {key: value * 1e9 for key, value in point["switch_tau"].items()}
+        values["leak_pa"] = point["leak_pa"]
         values.update(full.inputs[case.name])
         cases[case.name] = _plain(values)
 

@@ -15,7 +15,7 @@ from bedcol import BedcolError, spec as spec_file, tables
 # interpolation. The noise is read at 1 GHz, as in the table, because the
 # short pixel follower still carries flicker noise at 100 MHz.
 NOISE_FREQUENCY = 1e9
-LIMITS = {"id": 0.01, "gm": 0.02, "eps": 0.05}
+LIMITS = {"id": 0.01, "gm": 0.02, "eps": 0.05, "off": 0.02}
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -47,6 +47,14 @@ def point(kit, device):
     return {"length": length, "vds": 0.6, "vsb": 0.0, "vgs": round(steps * settings["vgs_step"], 6)}
 
 
+def off_point(kit, device):
+    """The off-state check point: the shortest length, the gate 0.3 V past the source,
+    VDS 0.05 V and the VSB of the grid nearest 0.3 V, all on the grid."""
+    settings = tables.off_grid(kit, device)
+    return {"length": min(settings["lengths"]), "vds": min(settings["vds"], key=lambda value: abs(value - 0.05)),
+            "vsb": min(settings["vsb"], key=lambda value: abs(value - 0.3)), "vgs_off": 0.3}
+
+
 def deck(kit, process, temp):
     """One device of each kind at its check point: an operating point and a .noise run."""
     devices = kit["tables"]["devices"]
@@ -67,12 +75,20 @@ def deck(kit, process, temp):
                   f"Xm{index} sense{index} gate{index} 0 0 {entry['spice']} "
                   f"w={width * size:.6g} l={at['length'] * size:.6g}",
                   f"Hout{index} out{index} 0 Vsense{index} 1"]
+        off = off_point(kit, device)
+        lines += [f"Voffg{index} offg{index} 0 dc {-sign * off['vgs_off']:g}",
+                  f"Voffd{index} offd{index} 0 dc {sign * off['vds']:g}",
+                  f"Voffb{index} offb{index} 0 dc {-sign * off['vsb']:g}",
+                  f"Xo{index} offd{index} offg{index} 0 offb{index} {entry['spice']} "
+                  f"w={width * size:.6g} l={off['length'] * size:.6g}"]
     lines += [".control", "set noaskquit", "op"]
     for index, device in enumerate(devices):
         spice = kit["devices"][device]["spice"]
         for name in ("id", "gm"):
             probe = kit["tables"]["probe"].format(instance=f"xm{index}", spice=spice, name=kit["tables"]["op"][name])
             lines += [f"let value = {probe}", f"echo \"{name}{index} = $&value\""]
+        probe = kit["tables"]["probe"].format(instance=f"xo{index}", spice=spice, name=kit["tables"]["op"]["id"])
+        lines += [f"let value = {probe}", f"echo \"off{index} = $&value\""]
     for index in range(len(devices)):
         lines += [f"noise v(out{index}) vgate{index} lin 2 {NOISE_FREQUENCY:g} {2 * NOISE_FREQUENCY:g}",
                   "setplot previous", "let value = onoise_spectrum[0]",
@@ -99,7 +115,7 @@ def compare(kit, process, temp, printed, root="."):
     for index, device in enumerate(kit["tables"]["devices"]):
         table = tables.load(kit["name"], device, process, temp, root)
         name = table.path.name
-        for quantity in ("id", "gm", "noise"):
+        for quantity in ("id", "gm", "noise", "off"):
             if f"{quantity}{index}" not in printed:
                 raise BedcolError(f"table check {process} {temp:g} C: the run printed no {quantity}{index}")
         at = point(kit, device)
@@ -114,6 +130,10 @@ def compare(kit, process, temp, printed, root="."):
         results += [Result(name, "id", current, abs(printed[f"id{index}"]), LIMITS["id"]),
                     Result(name, "gm", gm, fresh_gm, LIMITS["gm"]),
                     Result(name, "eps", eps, fresh_eps, LIMITS["eps"])]
+        off = tables.load_off(kit["name"], device, process, temp, root)
+        at = off_point(kit, device)
+        leak = off.leak(at["length"], at["vds"], at["vgs_off"], at["vsb"]) * width
+        results.append(Result(off.path.name, "off", leak, abs(printed[f"off{index}"]), LIMITS["off"]))
     return results
 
 

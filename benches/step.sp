@@ -86,8 +86,8 @@ Vlight light 0 PWL(
 
 * Every reference branch carries ibias. Each reference device is four
 * units in series, four times over in parallel, which keeps a unit's W/L
-* at sixteen times its area, for matching. The slice's inverter PMOS is 12
-* fingers and its column source 9 fingers of the units.
+* at sixteen times its area, for matching. The slice's inverter PMOS and
+* its column source are whole numbers of the units, as the sizing chooses.
 Ibias    vdd      vbn      {ibias_ua*1u}
 Xrefn_0   vbn       vbn   vrefn0a   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4
 Xrefn_1   vrefn0a   vbn   vrefn0b   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4

@@ -45,7 +45,7 @@ The design review of the plan, held before any design work, found the faults bel
      - A cascoded inverter may keep the gain error under 5 % with its L halved, so the fault would not be caught.
      - serious
      - The sizing predicts the halved-L gain error, and a fault that stays under 5 % is a listed miss. The design is not weakened.
-     - Sizing test, issue 3; fault entry, issue 4.
+     - ``build/*/design.json`` holds the halved-L prediction for both kits (``bedcol size``): at most 1.93 % on SKY130 and 3.94 % on SG13G2, both under 5 %, so both stand in ``signoff/pending`` as predicted misses; fault entry, issue 4.
    * - R6
      - The first gain-error formula printed 195.5 % for a correct stage and 4.5 % for a stage of the wrong sign.
      - serious
@@ -55,12 +55,12 @@ The design review of the plan, held before any design work, found the faults bel
      - A plain inverter gave 6.8 % gain error at tt and 8.3 % at ss_hot before layout, mostly from output-to-gate coupling.
      - serious
      - Cascoded input devices and a coupling term in the sizing equations.
-     - The slice is cascoded; the step bench after extraction at every corner. The coupling term in the sizing comes with issue 3.
+     - The slice is cascoded; the step bench after extraction at every corner. The sizing's charge network carries the gate-to-output couplings, with an allowance per auto-zero switch finger from extraction (Section 5, Z2), and the sizing rejects the plain inverter on SKY130 at up to 10.08 % predicted gain error.
    * - R8
      - A 0.5 uA column-line source on a 1 pF line settles to 1 % in 744 ns, and more current broke the 3 uA budget with 4:1 mirrors.
      - serious
      - Column-line load of 500 fF, column current sized at ss_hot, 8:1 reference mirrors, pixel supply current counted in idd_ua.
-     - Step bench (idd_ua counts the sink's drain current, finding C2); sizing prediction, issue 3.
+     - Step bench (idd_ua counts the sink's drain current, finding C2); the sizing's two-pole settling with the column pole, held against the measured settle_full_ns by ``bedcol compare`` in CI.
    * - R9
      - array_noise at 200 samples with a fine trnoise step cannot end inside 60 minutes on 2 cores.
      - serious
@@ -80,7 +80,7 @@ The design review of the plan, held before any design work, found the faults bel
      - A minimum transmission gate at 0.48 V measured 17 Mohm at ss, -40 C, 1.08 V.
      - minor
      - vref sits high with a PMOS switch, and switch resistance at the worst crossing enters the sizing.
-     - x and rst switches are PMOS to vref; switch resistance in the sizing, issue 3; crossings study outside CI.
+     - x and rst switches are PMOS to vref; the sizing reads each switch's resistance from the gm/ID tables at every case of every row, the worst crossings among them, and sizes each switch to 80 % of its criterion; crossings study outside CI.
    * - M3
      - With the auto-zero switch dropped, a measured gain near zero voids the offset figure.
      - minor
@@ -185,7 +185,7 @@ The first slice was reviewed after it passed DRC, LVS and its step rows at the t
      - In 30 mismatch samples at tt with a seed the project never used, one sample settled in 516.6 ns and the supply current reached 2.974 uA.
      - serious
      - Reference devices of four units in the bench mirror, the 0.84/2 um inverter PMOS, quarter-current cascode branches and decoupled bias lines (README, Sections 5.2 and 6.4).
-     - Rows settling_mismatch and supply_current_mismatch over 20 fixed-seed samples at tt; the review case stays in ``signoff/pending`` as bedcol:miss:step_mismatch_review1 until a review with a new seed finds no sample over a limit.
+     - Rows settling_mismatch and supply_current_mismatch over 20 fixed-seed samples at tt; on the sized slice, 30 samples with the new seed 303 settled in at most 422.2 ns and drew at most 2.794 uA (README, Section 6.4), so the review case left ``signoff/pending``.
 
 4 Review of the Changed Plan
 ============================
@@ -217,3 +217,47 @@ The plan's changed parts (Table 6, Sections 2.1, 3.4, 3.5 and 6.4) were read aga
      - Each failing crossing is kept as rows of the bench that failed there, with ``at`` at the corner of its process.
      - The kept rows in ``signoff/colamp_sky130.toml``; their run times in ``doc/ci-budget.md``.
 
+5 Sizing of the SKY130 Slice
+============================
+
+The slice was resized by ``bedcol size configs/sky130.toml`` and signed off after extraction. The cases below were found while the sizing was built, each on an extracted sized slice with ``signoff sim`` or ``make crossings``. Each led to a term or a criterion of the sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - A sized slice with a 2 x 0.84 um auto-zero transmission gate printed 3.2 % gain error at ss, -40 C, 1.08 V (1.11 % at -30 C, 0.17 % at -35 C): the auto-zero loop, the inverter into its load and the switch into the gate, rang and had not decayed when it opened.
+     - serious
+     - A ringing criterion in the sizing, exp(-AZ/(2 R_az C_gn)) at most 0.20, which widened the gate to 3 x 2 um per type.
+     - The sizing's auto-zero ringing criterion at every case; rows gain_error_ss_cold; ``make crossings`` at ss with -40 to 27 C.
+   * - Z2
+     - The gn-to-out coupling grew with the auto-zero switch's fingers, whose gn and out straps run side by side: 0.91 fF with an 8 um gate gave 1.65 % gain error where the sizing had predicted under 1 %.
+     - serious
+     - A wiring allowance of 0.26 fF per auto-zero finger, read from the extracted slice, in the charge network of the sizing.
+     - ``bedcol compare`` on every gain error row in CI.
+   * - Z3
+     - With 2 x 2 unit reference devices the supply current of the sized slice reached 2.969 uA in 20 mismatch samples at tt.
+     - serious
+     - Reference devices of 4 x 4 units in the bench mirror, and the mirrors' mismatch spread in the sizing, held at the expected largest of the row's samples.
+     - Row supply_current_mismatch over 20 fixed-seed samples at tt (2.846 uA at most on the present slice, ``make signoff``).
+   * - Z4
+     - At ff, 85 C, 1.32 V the dark period of the sized slice settled in 648.7 ns (passives low) and 507.0 ns (passives high), between the corners (``make crossings``). The PMOS half of the bias switch, 3 x 1/0.35 um lvt, has its gate only vdd - vbp, about 0.3 V, past its source when open; there it leaked about 10 pA a finger from gp to vbp, and the output drifted 0.55 mV/us over the 5 us hold that gives the settled value.
+     - serious
+     - Off-state tables of each device (``tables/KIT/*_off.tsv``), the leakage of the open auto-zero and bias switches and the output drift it gives in the sizing, a criterion that each gate's leakage move the output by at most a tenth of the 3 mV band over the hold, and lengths of 0.35 to 1 um open to those two switches. The bias switch became 3 x 1/0.5 um and the inverter 13 units; the case settled in 463.0 ns and drifted 0.10 mV/us.
+     - Rows gain_error_ff_hot, settling_ff_hot and supply_current_ff_hot at ff_cold with 85 C and 1.08 and 1.32 V; the off-state entries of the table check; ``tests/test_sizing.py`` (an off current just past the criterion changes the bias switch); ``make crossings``.
+   * - Z5
+     - The first predicted gain error was the settled one, and the measured figure, the greater of the end-of-phi2 and settled values, was up to 1.7 times larger.
+     - minor
+     - The prediction is the greater of the static error and the share of the step left at the end of phi2 from the two-pole step, plus the error left by x's recovery between the openings of the auto-zero and x switches.
+     - ``bedcol compare`` on every gain error row in CI.
+   * - Z6
+     - The reset switch's resistance when cold matters only where a full-scale period follows a full-scale period; the step bench always follows a full-scale period with a dark one.
+     - minor
+     - None yet; the sizing holds sw_rst to its settling criterion in phi1 at every case.
+     - Nothing yet: no bench runs a full-scale period after a full-scale one.

@@ -267,3 +267,60 @@ def test_feedback_missing_key():
     del n["ccn"]
     with pytest.raises(KeyError):
         eq.feedback(n, GM_N, GM_P)
+
+
+# ------------------------------------------------------------------
+# Leakage in the hold
+# ------------------------------------------------------------------
+
+def _network(**given):
+    network = dict.fromkeys(("cs", "cf", "cpx", "ccn", "ccp", "cgn", "cgp", "cnp", "cno", "cpo", "ccoln", "ccolp"),
+                            0.0)
+    network.update(given)
+    return network
+
+
+def test_leak_drift_by_hand():
+    # Ccn = Ccp = C with nothing else on the gates and equal gm: gn = x, gp = x + q/C
+    # and gn + gp = 0, so x = -q/2C and the charge at x gives
+    # out = -q*(cs + cf + 2C)/(2*C*cf): 4, 2 and 3 fF with 1 fA is -1 V/s.
+    network = _network(cs=4e-15, cf=2e-15, ccn=3e-15, ccp=3e-15)
+    assert eq.leak_drift(network, 1e-5, 1e-5, 1e12, i_gp=1e-15) == pytest.approx(-1.0, rel=1e-4)
+    # onto gn the same charge moves the output the same way
+    assert eq.leak_drift(network, 1e-5, 1e-5, 1e12, i_gn=1e-15) == pytest.approx(-1.0, rel=1e-4)
+    # twice the charge, twice the slope
+    assert eq.leak_drift(network, 1e-5, 1e-5, 1e12, i_gp=2e-15) == pytest.approx(-2.0, rel=1e-4)
+
+
+def test_leak_drift_follows_the_gate_with_the_greater_gm():
+    network = _network(cs=4e-15, cf=2e-15, ccn=3e-15, ccp=3e-15)
+    strong_p = eq.leak_drift(network, 1e-5, 3e-5, 1e12, i_gp=1e-15)
+    strong_n = eq.leak_drift(network, 3e-5, 1e-5, 1e12, i_gp=1e-15)
+    # x = -q/C * gm_p/(gm_n + gm_p) and out = ((cs + cf)*x - q)/cf: with gm_p three
+    # times gm_n, x = -3/4 q/C and out = -(6*(3/4)/3 + 1)/2 = -1.25 V/s; the other way
+    # round, x = -1/4 q/C and out = -(6*(1/4)/3 + 1)/2 = -0.75 V/s
+    assert strong_p == pytest.approx(-1.25, rel=1e-4)
+    assert strong_n == pytest.approx(-0.75, rel=1e-4)
+
+
+def test_settling_with_drift_by_hand():
+    # 0.3 V in 50 ns against 3 mV, with 100 V/s over a 5 us hold: the drift still to
+    # come at 239 ns is 0.476 mV, so the tail must reach 2.524 mV, 50 ns * ln(0.3/2.524 mV).
+    value = eq.single_pole_settling(50e-9, 0.3, 0.003, drift=100.0, hold=5e-6)
+    assert value == pytest.approx(50e-9 * math.log(0.3 / 2.524e-3), abs=0.3e-9)
+    assert value > eq.single_pole_settling(50e-9, 0.3, 0.003)
+    # a drift that alone moves 3.5 mV over the hold keeps the output outside the band
+    # until 3 mV of it is left, 5 us - 3 mV/(700 V/s) = 714.3 ns, long after the tail
+    assert eq.single_pole_settling(50e-9, 0.3, 0.003, drift=700.0, hold=5e-6) == pytest.approx(
+        5e-6 - 3e-3 / 700, abs=0.3e-9)
+    # the sense of the drift does not matter
+    assert eq.single_pole_settling(50e-9, 0.3, 0.003, drift=-100.0, hold=5e-6) == value
+
+
+def test_two_pole_settling_with_drift():
+    still = eq.two_pole_settling(50e-9, 1e-12, -0.3, 0.0, 0.003)
+    drifting = eq.two_pole_settling(50e-9, 1e-12, -0.3, 0.0, 0.003, drift=100.0)
+    assert drifting == pytest.approx(eq.single_pole_settling(50e-9, 0.3, 0.003, drift=100.0), abs=1e-9)
+    assert drifting > still
+    assert eq.two_pole_settling(50e-9, 1e-12, -0.3, 0.0, 0.003, drift=700.0) == pytest.approx(
+        5e-6 - 3e-3 / 700, abs=1e-9)

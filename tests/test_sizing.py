@@ -135,3 +135,77 @@ def test_margin_outside_zero_to_one_is_refused(tmp_path):
                                                                             "settling       = 1.5"))
     with pytest.raises(BedcolError, match="must lie from 0 up to 1"):
         config_file.load(path, root=tmp_path, need_design=False)
+
+
+# ------------------------------------------------------------------
+# Leakage onto the floating gates in the hold
+# ------------------------------------------------------------------
+
+HOT = "ff_cold temp=85 vdd=1.32"
+
+
+class ScaledLeak(sizing.Tables):
+    """The committed tables, with one device's off-state current scaled."""
+
+    def __init__(self, device, factor):
+        super().__init__("sky130", ROOT)
+        self.device, self.factor = device, factor
+
+    def off(self, device, process, temp):
+        table = super().off(device, process, temp)
+        if device != self.device:
+            return table
+        scaled = copy.copy(table)
+        scaled.current = table.current * self.factor
+        return scaled
+
+
+def _hot(context):
+    return [case for case in context["spec"].all_cases() if case.name == HOT]
+
+
+def _gp_drift(design, context, look):
+    point = sizing.operating_point(design, _hot(context)[0], context["kit"], look, context["bias"])
+    moved = point["drift_gp_mv_per_us"] * sizing.HOLD * 1e6
+    return moved, sizing.HOLD_DRIFT * sizing.BAND * 1e3 * 0.8
+
+
+def test_bias_switch_lengthens_when_its_off_current_rises_just_past_the_limit(context, design):
+    cases = _hot(context)
+    assert cases, f"no case {HOT} in the specification"
+    lengths = context["kit"]["sizing"]["hold_switch_l"]
+    roles, criteria = ("sw_bp_n", "sw_bp_p"), ("switch bp", "hold drift gp")
+    chosen = sizing.choose_switch(design, context, cases, roles, criteria, lengths)
+    assert chosen is not None
+    moved, limit = _gp_drift(chosen, context, context["look"])
+    assert moved <= limit
+
+    # the drift goes with the leak, so these factors put the chosen size 1 % inside and 1 % past
+    inside = dict(context, look=ScaledLeak("pfet_lvt", limit / moved * 0.99))
+    past = dict(context, look=ScaledLeak("pfet_lvt", limit / moved * 1.01))
+    kept = sizing.choose_switch(design, inside, cases, roles, criteria, lengths)
+    changed = sizing.choose_switch(design, past, cases, roles, criteria, lengths)
+    size = lambda result: (result["sizes"]["sw_bp_p"]["w"], result["sizes"]["sw_bp_p"]["fingers"],
+                           result["sizes"]["sw_bp_p"]["l"])
+    assert size(kept) == size(chosen)
+    assert size(changed) != size(chosen)
+    assert _gp_drift(changed, past, past["look"])[0] <= limit
+
+
+def test_hold_drift_lengthens_the_settling_time(context, design):
+    case = _hot(context)[0]
+    quiet = sizing.operating_point(design, case, context["kit"], ScaledLeak("pfet_lvt", 0.0), context["bias"])
+    leaky = sizing.operating_point(design, case, context["kit"], ScaledLeak("pfet_lvt", 10.0), context["bias"])
+    # the NMOS half still leaks a little
+    assert quiet["drift_gp_mv_per_us"] < 1e-6 < leaky["drift_gp_mv_per_us"]
+    bias = context["bias"]
+    assert sizing._settling(leaky, bias)[0] > sizing._settling(quiet, bias)[0]
+    assert sizing._settling(leaky, bias)[1] > sizing._settling(quiet, bias)[1]
+
+
+def test_predicted_bias_switch_leak_against_a_fresh_ngspice_point(context):
+    """The table's leak at the bias of the open PMOS half of sw_bp at ff, 85 C, 1.32 V
+    (gate at 1.32 V, source 1.022 V, drain 1.007 V, bulk at 1.32 V) against an ngspice
+    operating point of one 1/0.35 um device at that bias, which gave 10.22 pA."""
+    table = context["look"].off("pfet_lvt", "ff", 85.0)
+    assert table.leak(0.35, 0.015, 0.298, 0.298) == pytest.approx(10.22e-12, rel=0.10)

@@ -117,11 +117,11 @@ def test_mirror_ratio_is_eight_or_more(sky130, role):
     assert sky130.sizes[role]["fingers"] >= 8
 
 
-def test_stated_finger_counts_follow_the_configuration(sky130):
-    stated = re.search(r"inverter PMOS is (\d+)\s*\n\*\s*fingers and its column source (\d+) fingers", DECK)
-    assert stated, "the bias block no longer states its mirror ratios"
-    assert int(stated[1]) == sky130.sizes["inv_p"]["fingers"]
-    assert int(stated[2]) == sky130.sizes["src_col"]["fingers"]
+def test_bias_block_leaves_the_finger_counts_to_the_sizing():
+    # The sizing chooses the inverter PMOS and column source counts, so the bench
+    # states none that could go stale.
+    assert "whole numbers of the units, as the sizing chooses" in " ".join(DECK.replace("*", " ").split())
+    assert not re.search(r"inverter PMOS is \d+", DECK)
 
 
 # ------------------------------------------------------------------

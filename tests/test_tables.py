@@ -43,6 +43,7 @@ def kit():
     result = copy.deepcopy(tables.settings("sky130"))
     result["tables"].update(devices=[DEVICE], width=WIDTH, lengths=[0.5, 1.0], vsb=[0.0],
                             vds=[0.3, 0.6], vgs_step=0.2, vgs_max=0.8)
+    result["tables"]["off"] = {"vds": [0.015, 0.05], "vgs_step": 0.1, "vgs_max": 0.4}
     return result
 
 
@@ -61,9 +62,23 @@ def rows(kit):
     return result
 
 
+def leak(length, vds, vgs_off):
+    """Off-state current per um: the weak-inversion exponential below VGS 0."""
+    return 1e-9 / length * math.exp((-vgs_off - VTH) / SLOPE) * (1 - math.exp(-vds / 0.026))
+
+
+def off_rows(kit):
+    grid = tables.off_grid(kit, DEVICE)
+    steps = round(grid["vgs_max"] / grid["vgs_step"])
+    return [[length, vsb, vds, round(step * grid["vgs_step"], 6), leak(length, vds, step * grid["vgs_step"])]
+            for vsb in grid["vsb"] for vds in grid["vds"] for step in range(steps + 1) for length in grid["lengths"]]
+
+
 def write(kit, root, process=PROCESS, temp=TEMP, table_rows=None):
     path = tables.table_path("sky130", SPICE, PROCESS, TEMP, root)
     tables.write_table(path, kit, DEVICE, process, temp, rows(kit) if table_rows is None else table_rows)
+    tables.write_off_table(tables.off_path("sky130", SPICE, PROCESS, TEMP, root), kit, DEVICE, process, temp,
+                           off_rows(kit))
     return path
 
 
@@ -272,19 +287,23 @@ def test_check_point_lies_on_the_grid(kit):
     assert tables_check.point(kit, DEVICE) == {"length": 1.0, "vds": 0.6, "vsb": 0.0, "vgs": 0.4}
 
 
-def printed(kit, tmp_path, id_scale=1.0):
+def printed(kit, tmp_path, id_scale=1.0, off_scale=1.0):
     """What a fresh run would print if it agreed with the table at the check point."""
     table = tables.load("sky130", DEVICE, PROCESS, TEMP, tmp_path)
     at = tables_check.point(kit, DEVICE)
     gm = table.lookup("gm_w", **at) * WIDTH
     noise = math.sqrt(4 * tables.BOLTZMANN * (TEMP + 273.15) * gm * table.lookup("eps", **at))
-    return {"id0": table.lookup("id_w", **at) * WIDTH * id_scale, "gm0": gm, "noise0": noise}
+    off = tables.load_off("sky130", DEVICE, PROCESS, TEMP, tmp_path)
+    at_off = tables_check.off_point(kit, DEVICE)
+    leaked = off.leak(at_off["length"], at_off["vds"], at_off["vgs_off"], at_off["vsb"]) * WIDTH
+    return {"id0": table.lookup("id_w", **at) * WIDTH * id_scale, "gm0": gm, "noise0": noise,
+            "off0": leaked * off_scale}
 
 
 def test_compare_passes_a_run_that_agrees(kit, tmp_path):
     write(kit, tmp_path)
     results = tables_check.compare(kit, PROCESS, TEMP, printed(kit, tmp_path), tmp_path)
-    assert [result.quantity for result in results] == ["id", "gm", "eps"]
+    assert [result.quantity for result in results] == ["id", "gm", "eps", "off"]
     assert all(result.passed and abs(result.error) < 1e-9 for result in results)
     assert results[0].fresh == pytest.approx(rounded(drain(1.0, 0.6, 0.4)[0]) * WIDTH)
 
@@ -292,10 +311,17 @@ def test_compare_passes_a_run_that_agrees(kit, tmp_path):
 def test_compare_fails_a_current_three_percent_off(kit, tmp_path):
     write(kit, tmp_path)
     results = tables_check.compare(kit, PROCESS, TEMP, printed(kit, tmp_path, id_scale=1.03), tmp_path)
-    assert [result.passed for result in results] == [False, True, True]
+    assert [result.passed for result in results] == [False, True, True, True]
 
 
-@pytest.mark.parametrize("missing", ["id0", "gm0", "noise0"])
+@pytest.mark.parametrize("scale, passed", [(1.021, False), (0.979, False), (1.019, True), (0.981, True)])
+def test_compare_holds_the_off_current_to_two_percent(kit, tmp_path, scale, passed):
+    write(kit, tmp_path)
+    results = tables_check.compare(kit, PROCESS, TEMP, printed(kit, tmp_path, off_scale=scale), tmp_path)
+    assert [result.passed for result in results] == [True, True, True, passed]
+
+
+@pytest.mark.parametrize("missing", ["id0", "gm0", "noise0", "off0"])
 def test_compare_refuses_a_run_that_printed_no_figure(kit, tmp_path, missing):
     write(kit, tmp_path)
     figures = printed(kit, tmp_path)
@@ -313,7 +339,113 @@ def test_compare_refuses_a_run_that_printed_zero_gm(kit, tmp_path):
 
 def test_compare_refuses_a_missing_table(kit, tmp_path):
     with pytest.raises(BedcolError, match="no such gm/ID table"):
-        tables_check.compare(kit, PROCESS, TEMP, {"id0": 1.0, "gm0": 1.0, "noise0": 1.0}, tmp_path)
+        tables_check.compare(kit, PROCESS, TEMP, {"id0": 1.0, "gm0": 1.0, "noise0": 1.0, "off0": 1.0}, tmp_path)
+
+
+def test_compare_refuses_a_missing_off_state_table(kit, tmp_path):
+    write(kit, tmp_path)
+    tables.off_path("sky130", SPICE, PROCESS, TEMP, tmp_path).unlink()
+    with pytest.raises(BedcolError, match="no such off-state table"):
+        tables_check.compare(kit, PROCESS, TEMP, printed_without_off(kit, tmp_path), tmp_path)
+
+
+def printed_without_off(kit, tmp_path):
+    table = tables.load("sky130", DEVICE, PROCESS, TEMP, tmp_path)
+    at = tables_check.point(kit, DEVICE)
+    return {"id0": table.lookup("id_w", **at) * WIDTH, "gm0": table.lookup("gm_w", **at) * WIDTH,
+            "noise0": 1e-9, "off0": 1e-15}
+
+
+def test_off_point_lies_on_the_grid(kit):
+    assert tables_check.off_point(kit, DEVICE) == {"length": 0.5, "vds": 0.05, "vsb": 0.0, "vgs_off": 0.3}
+
+
+# ------------------------------------------------------------------
+# Off-state tables
+# ------------------------------------------------------------------
+
+def test_off_table_round_trip(kit, tmp_path):
+    write(kit, tmp_path)
+    table = tables.load_off("sky130", DEVICE, PROCESS, TEMP, tmp_path)
+    assert table.vgs_off.tolist() == [0.0, 0.1, 0.2, 0.3, 0.4]
+    assert table.leak(0.5, 0.05, 0.3) == pytest.approx(rounded(leak(0.5, 0.05, 0.3)), rel=1e-9)
+
+
+def test_off_table_interpolates_in_log_current(kit, tmp_path):
+    write(kit, tmp_path)
+    table = tables.load_off("sky130", DEVICE, PROCESS, TEMP, tmp_path)
+    # halfway between two gate steps the exponential gives the geometric mean
+    between = table.leak(1.0, 0.05, 0.25)
+    assert between == pytest.approx(math.sqrt(table.leak(1.0, 0.05, 0.2) * table.leak(1.0, 0.05, 0.3)), rel=1e-9)
+    assert between == pytest.approx(leak(1.0, 0.05, 0.25), rel=2e-3)
+    # a gate driven further off leaks less, in both orders of the two points
+    assert table.leak(1.0, 0.05, 0.4) < table.leak(1.0, 0.05, 0.1)
+    assert table.leak(0.5, 0.05, 0.1) > table.leak(1.0, 0.05, 0.1)
+
+
+@pytest.mark.parametrize("at, named", [((1.0, 0.05, 0.45), "VGS off 0.45"), ((1.0, 0.7, 0.1), "VDS 0.7"),
+                                       ((2.0, 0.05, 0.1), "L 2")])
+def test_off_table_refuses_a_point_outside_it(kit, tmp_path, at, named):
+    write(kit, tmp_path)
+    table = tables.load_off("sky130", DEVICE, PROCESS, TEMP, tmp_path)
+    with pytest.raises(BedcolError, match=f"{named} is outside the off-state table"):
+        table.leak(*at)
+
+
+OFF_HEADER_LINES = 9      # title, three notes and one line per column
+
+
+def _drop_field(lines):
+    lines[OFF_HEADER_LINES + 3] = lines[OFF_HEADER_LINES + 3].rsplit("\t", 1)[0]
+
+OFF_GARBLED = {
+    "no header":      (_drop_header, "not a bedcol off-state table"),
+    "column line":    (lambda lines: lines.__setitem__(OFF_HEADER_LINES, lines[OFF_HEADER_LINES].replace("id_a", "id")),
+                       "the column line must be l_um vsb_v vds_v vgs_off_v id_a"),
+    "no rows":        (lambda lines: lines.__delitem__(slice(OFF_HEADER_LINES + 1, None)), "no rows"),
+    "non-number":     (lambda lines: _field(lines, OFF_HEADER_LINES + 3, 4, "1e-9x"), "unparsed line"),
+    "extra column":   (lambda lines: _field(lines, OFF_HEADER_LINES + 3, 4, "1e-9\t1e-9"), "6 columns, expected 5"),
+    "missing column": (_drop_field, "4 columns, expected 5"),
+    "missing point":  (lambda lines: lines.pop(OFF_HEADER_LINES + 5), "rows do not fill the grid"),
+}
+
+
+@pytest.mark.parametrize("case", OFF_GARBLED)
+def test_garbled_off_table_is_refused(kit, tmp_path, case):
+    edit, message = OFF_GARBLED[case]
+    write(kit, tmp_path)
+    path = tables.off_path("sky130", SPICE, PROCESS, TEMP, tmp_path)
+    lines = path.read_text().splitlines()
+    edit(lines)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BedcolError, match=message):
+        tables.read_off_table(path)
+
+
+def test_missing_off_table_is_refused(tmp_path):
+    with pytest.raises(BedcolError, match="no such off-state table; run 'bedcol tables KIT'"):
+        tables.read_off_table(tmp_path / "absent_off.tsv")
+
+
+def test_off_sweep_is_read_from_its_data_file(kit):
+    grid = tables.off_grid(kit, DEVICE)
+    points = len(grid["vsb"]) * len(grid["vds"]) * 5
+    text = "\n".join(f"0 {-1e-12 * (index + 1):g} {-2e-12 * (index + 1):g}" for index in range(points))
+    found = tables.assemble_off(kit, DEVICE, text)
+    assert len(found) == points * 2
+    # magnitudes per um of width, the second length in the second column
+    assert found[0][4] == pytest.approx(1e-12 / WIDTH) and found[1][4] == pytest.approx(2e-12 / WIDTH)
+    with pytest.raises(BedcolError, match="off sweep: .* points, expected"):
+        tables.assemble_off(kit, DEVICE, text.rsplit("\n", 1)[0])
+    with pytest.raises(BedcolError, match="unparsed line"):
+        tables.assemble_off(kit, DEVICE, text.replace("0 ", "x ", 1))
+
+
+def test_sweep_deck_holds_the_off_state_sweeps(kit):
+    deck = tables.sweep_deck(kit, DEVICE, PROCESS, TEMP)
+    assert deck.count("wrdata off.txt") == 2
+    # an NMOS gate goes below its source
+    assert "dc vg 0 -0.4 -0.1" in deck
 
 
 # ------------------------------------------------------------------

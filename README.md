@@ -10,17 +10,17 @@ Table 1 lists what is built. Every item not built or not met stands in `signoff/
 
 | Part | SKY130 | SG13G2 |
 |------|--------|--------|
-| Column slice netlist and layout | first-cut sizes, mended at the corner crossings | not built |
+| Column slice netlist and layout | sized by `bedcol size` (Section 7) | not built |
 | Step bench (gain error, settling, supply current, dark drift, sink headroom) | built | not built |
-| Crossing study of the step bench (`make crossings`, outside CI) | run, every case met | not built |
+| Crossing study of the step bench (`make crossings`, outside CI) | run on the sized slice, every case met | not built |
 | Noise, offset and PSRR benches | not built | not built |
-| gm/ID tables and sizing | not built | not built |
+| gm/ID tables, table check and sizing | built; the sized slice meets every step row | tables and table check built; the sizing finds no design that meets every row (`signoff/pending`) |
 | Bias edge and arrays of 8, 16 and 32 columns | not built | not built |
 | LEF, symbol, Verilog-A model, datasheet | not built | not built |
 
 ## 2 Set-up
 
-Two commands do all of the set-up. The first installs the Python dependencies (numpy, scipy, gdstk, klayout, pytest) into `.venv` and builds the default configuration, `configs/sky130.toml`. The second builds everything, runs the tests and runs sign-off on both kits.
+Two commands do all of the set-up. The first installs the Python dependencies (numpy, scipy, gdstk, klayout, matplotlib, pytest) into `.venv`, sizes both kits' configurations and builds the default configuration, `configs/sky130.toml`. The second builds everything, runs the tests, checks the gm/ID tables against fresh ngspice runs, draws the gm/ID charts, runs sign-off on both kits and holds every predicted row against the SKY130 sign-off report (`bedcol compare`).
 
     make
     make check
@@ -50,6 +50,11 @@ The `bedcol` command reads a configuration from `configs/` and writes into `buil
 | `bedcol netlist CONFIG` | `col_slice.spice`, the slice netlist |
 | `bedcol layout CONFIG` | `col_slice.gds`, the slice layout drawn at the configuration's pitch |
 | `bedcol build CONFIG` | both of the above |
+| `bedcol tables KIT [-j N]` | the gm/ID, off-state and mismatch tables under `tables/KIT/` (committed), and the gm/ID charts under `build/charts/KIT/` |
+| `bedcol tables KIT --check [-j N]` | nothing; holds one entry per device and corner against a fresh ngspice run |
+| `bedcol tables KIT --charts-only` | the charts alone, from the committed tables |
+| `bedcol size CONFIG` | `build/NAME/design.json`, the sized slice with a prediction for every row, and a table of its choices on the terminal |
+| `bedcol compare CONFIG` | nothing; prints predicted, measured and their ratio for every row and case of the last sign-off report, and fails outside 0.7 to 1.4 |
 
 An unknown kit, a configuration that cannot be read and a pitch below the narrowest slice are refused with a one-line error, and nothing is written.
 
@@ -74,8 +79,8 @@ Table 2 lists the bench conditions that are not fixed by the specification.
 | pixel supply, select gate, reset gate off level | 1.8 V | the highest level of nfet_01v8 and pfet_01v8 |
 | reset drain (vrst) | pixel supply less 0.3 V | a hard reset through the PMOS, with its gate 0.3 V past its source when off; the crossings set the pixel supply with `--at vpix=` and vrst follows |
 | vref | 0.60 V | the output runs from the auto-zero level (0.43 to 0.56 V over the cases of `make crossings`) to vref and down to vref less 300 mV, so the dark and the full-scale transfer travel about equally far |
-| ibias | 0.10 uA | reference current; the inverter PMOS is 12 fingers and the column sink 8 fingers of the bench's reference units |
-| bench reference devices | two units in series, twice in parallel | a unit's W/L at four times its area, for matching (Section 6.4) |
+| ibias | 0.10 uA | reference current; the inverter PMOS and the column sink are whole numbers of the bench's reference units, as the sizing chooses them (13 and 9 in the present `build/sky130/design.json`) |
+| bench reference devices | four units in series, four times in parallel | a unit's W/L at sixteen times its area, for matching (Sections 6.4 and 7.4) |
 | cascode bias branches | four units in series, a quarter of ibias | the bias voltages of a unit's current density at a quarter of its current |
 | bias line decoupling | one 1 pF MIM capacitor (20 x 25 um) on each of vbp, vbn, vcp and vcn | stands for the bias edge's decoupling |
 | photocurrent | trimmed per run | a secant search sets the CDS step to 150 mV within 0.2 % before the measured run |
@@ -108,6 +113,8 @@ Table 4 gives the step rows of the first slice before and after the change of Se
 ## 6 Corner Crossings
 
 `make crossings` runs the step bench on the extracted slice at every crossing of the architecture's Section 6.4 through `signoff sim`, with one output folder per case, and writes `doc/crossings.md` with every figure, its verdict against the rows and the command that made it. The crossings use the corners of `signoff/colamp_sky130_crossings.toml`, which puts the passives opposite the transistors and adds sf and fs.
+
+The figures of Sections 5.1 and 6.1 to 6.4 are those of the first-cut slice, up to commit 48245db, before the sizing of Section 7 replaced its sizes. `doc/crossings.md` now holds the study of the sized slice, and Section 7.5 gives its results.
 
 ### 6.1 Cases reproduced
 
@@ -150,9 +157,67 @@ Each crossing that failed is kept as rows of the project's own in `signoff/colam
 |------|--------|----|
 | gain_error_ss_cold, settling_ss_cold, supply_current_ss_cold | ss_hot | temp -40, -20 and 0 C |
 | gain_error_tt_cold, settling_tt_cold, supply_current_tt_cold | tt | temp -40 C, vdd 1.08 V |
-| gain_error_ff_hot, settling_ff_hot, supply_current_ff_hot | ff_cold | temp 85 C, vdd 1.08 V |
+| gain_error_ff_hot, settling_ff_hot, supply_current_ff_hot | ff_cold | temp 85 C, vdd 1.08 V (and 1.32 V since the sizing, Section 7.5) |
 | gain_error_pixel_low, settling_pixel_low, supply_current_pixel_low, sink_headroom_pixel_low | ss_hot | temp 85 and -40 C, pixel supply 1.62 V |
 
 ### 6.4 Mismatch
 
-The rows settling_mismatch and supply_current_mismatch hold settle_ns and idd_ua in every one of 20 of signoff's fixed-seed mismatch samples at tt. In the signoff run of the extracted mended slice they reached at most 420.6 ns and 2.704 uA (`make signoff`). With single reference units in the bench mirror and a 0.42/1 um inverter PMOS, in an uncommitted state of this change, the supply current of 30 samples with seed 101 spread from 2.08 to 3.03 uA (`signoff sim signoff/colamp_sky130.toml step --corner tt --samples 30 --seed 101`), because the inverter PMOS works in weak inversion, where its current follows its threshold closely. The reference pairs of Table 2 and the 0.84/2 um PMOS narrowed the spread. On the mended slice the same command gave 2.22 to 2.71 uA and at most 433.4 ns, and seed 202 gave 2.30 to 2.64 uA and at most 407.5 ns. The case that the review found with a seed the project never used (516.6 ns and 2.974 uA in 30 samples) stays in `signoff/pending` until a review with a new seed finds no sample over a limit.
+The rows settling_mismatch and supply_current_mismatch hold settle_ns and idd_ua in every one of 20 of signoff's fixed-seed mismatch samples at tt. In the signoff run of the extracted mended slice they reached at most 420.6 ns and 2.704 uA (`make signoff`). With single reference units in the bench mirror and a 0.42/1 um inverter PMOS, in an uncommitted state of this change, the supply current of 30 samples with seed 101 spread from 2.08 to 3.03 uA (`signoff sim signoff/colamp_sky130.toml step --corner tt --samples 30 --seed 101`), because the inverter PMOS works in weak inversion, where its current follows its threshold closely. The reference pairs of Table 2 and the 0.84/2 um PMOS narrowed the spread. On the mended slice the same command gave 2.22 to 2.71 uA and at most 433.4 ns, and seed 202 gave 2.30 to 2.64 uA and at most 407.5 ns. The case that the review found with a seed the project never used (516.6 ns and 2.974 uA in 30 samples) stood in `signoff/pending` until a review with a new seed found no sample over a limit. On the sized slice of Section 7, 30 samples with seed 303, which the project had not used, settled in at most 422.2 ns and drew at most 2.794 uA (`signoff sim signoff/colamp_sky130.toml step --corner tt --samples 30 --seed 303`), so the row is out.
+
+## 7 Sizing
+
+`bedcol size CONFIG` sizes the slice from gm/ID tables that the tool makes itself and the design equations of the architecture's Table 9, and `bedcol compare CONFIG` holds every prediction against the sign-off report. Both kits are sized in every build; only the SKY130 slice is drawn and signed off so far.
+
+### 7.1 Tables
+
+`bedcol tables KIT` runs one batch ngspice 45 deck per device and per process and temperature of the locked corners and kept rows, one thread each, spread over `-j` workers, with a progress line. Each deck sweeps VGS at every L, VDS and VSB of the kit's grid (`[tables]` in `bedcol/kits/KIT.toml`), prints the BSIM4 or PSP operating point of each device, and runs .noise at 1 Hz and 1 GHz at every point for the thermal-noise factor and the flicker coefficient. A second sweep drives the gate past the source toward off by up to 0.5 V at |VDS| of 15 mV to 0.6 V, for the leakage of an open switch. The tables are committed under `tables/KIT/`: `DEVICE_PROCESS_TEMP.tsv` (current, gm/ID, gds, gmb, cgg, cgd, vth, eps and kf per um of width), `DEVICE_PROCESS_TEMP_off.tsv` (off-state current per um) and `mismatch_tt_27C.tsv` (Avt of the switch and inverter devices from 200 seeded mismatch copies). Each file's header names the generator, its command, the kit, the model file and its section.
+
+SKY130 has nfet_01v8_lvt and pfet_01v8_lvt at L from 0.35 to 4 um and the pixel's nfet_01v8 follower; SG13G2 has sg13_lv_nmos and sg13_lv_pmos at L from 0.13 to 4 um and sg13_hv_nmos for the column sink and the 3.3 V pixel. The charts under `build/charts/KIT/` plot gm/ID against current density and intrinsic gain against gm/ID for each L.
+
+`bedcol tables KIT --check` holds one grid point per device and condition against a fresh ngspice operating point (current within 1 %, gm within 2 %, off-state current within 2 %) and a fresh .noise run (eps within 5 %). In `make tables-check` of this change, 96 of 96 SKY130 entries and 36 of 36 SG13G2 entries were within their limits.
+
+### 7.2 Equations and search
+
+The sizing evaluates every row of the specification at every case where signoff holds it, the kept crossing rows among them, from the tables at each case's process and temperature: the charge network of the slice in phi2 with its gate-to-output couplings (the static gain error), the loop's beta*Gm into its load and the column pole (dark and full-scale settling), the end-of-phi2 share of the step, the auto-zero gap between the openings of the auto-zero and x switches, the mirrors' ratios, the switching charge of the gates and phase buffers, the sampled switch noise, the offset from Avt, and the leakage of the open auto-zero and bias switches onto the floating gates over the 5 us hold that gives the settled value. Wiring allowances from the extracted slice stand in the charge network (`[sizing.wiring]`).
+
+The search takes the inverter NMOS, then the capacitor units (Cs twice Cf), then each switch, narrowest gate area first, against its own criterion at 80 % of it (x residual, auto-zero tracking and ringing, each gate's hold drift at a tenth of the 3 mV band, settling of the switched nodes), then the inverter and column-sink currents in reference units, smallest total first. A row passes when its prediction keeps the margin of `[margins]` in the configuration inside the limit (10 % for settling and supply current, 20 % for gain error); the mismatch rows add the expected largest of their samples from the mirrors' spread. Both topologies are sized, and the one that meets every row at the least current is kept, or with neither the one that misses fewest.
+
+### 7.3 Choices
+
+Table 8 gives the sized SKY130 slice (`bedcol size configs/sky130.toml`). The plain inverter misses 14 row cases with a gain error up to 10.08 %, because its output couples onto the gates; the cascoded one misses one, so the cascode is kept. No design meets every row with the margins: settling_ff_hot at ff_cold, 85 C, 1.08 V is predicted at 452.8 ns against the 450 ns that the 10 % margin leaves, and one more unit of either current breaks the supply current margin. This stands in `signoff/pending` as bedcol:sizing:sky130; the rows themselves are met (Section 7.4).
+
+| Role | Device | W/L (um) | Fingers |
+|------|--------|----------|---------|
+| inverter NMOS | nfet_01v8_lvt | 6/0.7 | 1 |
+| inverter PMOS | pfet_01v8_lvt | 0.84/2 | 13 |
+| cascodes | nfet and pfet_01v8_lvt | 8/2 | 1 each |
+| auto-zero switch | transmission gate, lvt | 2/0.35 | 3 per type |
+| bias switch | transmission gate, lvt | 1/0.5 | 3 per type |
+| x switch | pfet_01v8_lvt | 2/0.35 | 1 |
+| reset and phi2 switches | lvt, phi2 a transmission gate | 0.84/0.35 | 3 (per type) |
+| column sink | nfet_01v8_lvt | 0.42/4 | 8 |
+| capacitors | cap_mim_m3_1 units of 8 x 3 um | Cf 2, Cs 4, Ccn 3, Ccp 3 | |
+
+SG13G2 meets no design with the margins either: the kept cascode design predicts settling of 504 ns at ss_hot and an area of 2810 um2, with the SKY130 wiring allowances until its slice is drawn (`signoff/pending`, bedcol:sizing:sg13g2).
+
+### 7.4 Predicted against measured
+
+`bedcol compare` runs in CI after sign-off and fails when a ratio of predicted to measured lies outside 0.7 to 1.4. On the sized slice (`make signoff`, then `bedcol compare configs/sky130.toml`, in this change) all 51 measured row cases lay inside, the worst at 0.75 (settling_dark at ff_cold, where the dark output ends about 25 mV above vref and the prediction's travel stops at vref). Table 9 gives the worst case of each step row.
+
+| Row | Where | Predicted | Measured | Ratio |
+|-----|-------|-----------|----------|-------|
+| gain_error | ss_hot | 1.49 % | 1.354 % | 1.10 |
+| settling | ss_hot | 435.3 ns | 401.3 ns | 1.08 |
+| supply_current | ss_hot | 2.585 uA | 2.647 uA | 0.98 |
+| settling_ff_hot | ff_cold, 85 C, 1.32 V | 448.4 ns | 465.2 ns | 0.96 |
+| supply_current_ff_hot | ff_cold, 85 C, 1.32 V | 2.698 uA | 2.753 uA | 0.98 |
+| supply_current_mismatch | tt, 20 samples | 2.607 uA (mean) | 2.758 uA (greatest) | |
+| area | col_slice | 1535 um2 | 1394 um2 | 1.10 |
+
+The sizing also predicts the gain error with the inverter NMOS at half its length: at most 1.93 % on SKY130 (2.09 % at the full length, where the cascodes keep the loop gain) and 3.94 % on SG13G2, both under the 5 % of the gain error row. The inverter_l_halved fault would not be caught, so both stand in `signoff/pending` as predicted misses until the fault entries measure them.
+
+### 7.5 Findings on the sized slice
+
+The first sized slices failed cases that the equations did not yet hold, and each led to a term of the sizing (`doc/design_review.rst`, Section 5). The last was found between the corners: at ff, 85 C, 1.32 V the dark period settled in 648.7 ns with passives low and 507.0 ns with passives high (`make crossings` on the first sized slice, with a 12-unit inverter, 9 sink units and the bias switch at 0.35 um, before this mend). The PMOS half of the bias switch, lvt at 0.35 um, has its gate only about 0.3 V past its source when open, and leaked about 10 pA a finger from gp toward vbp, so the output drifted 0.55 mV/us over the 5 us hold that gives the settled value. The off-state tables, the hold drift in the settling prediction, its criterion and lengths up to 1 um for the hold switches moved the bias switch to 1/0.5 um, and the case settled in 465.2 ns with the output drifting 0.10 mV/us over the dark hold (`make signoff`). The sizing predicts 0.057 mV/us there, about half: it reads the off-state table at a fixed 15 mV across the bias switch, where the run held 17.7 mV, and the rest of the gap is not explained yet. The leak of one device at that bias agrees with a fresh ngspice operating point within 3 % (`tests/test_sizing.py`). The case is kept as the 1.32 V point of the rows gain_error_ff_hot, settling_ff_hot and supply_current_ff_hot. In the crossing study of the sized slice every case met every row (`doc/crossings.md`).
+
+The supply current of the clock edges was 0.12 uA over the sizing's estimate at ff, 85 C, 1.32 V, from crowbar current in the bench's phase buffers, so the allowance per phase line is 16 fF, read from that run; with it the supply current predictions lie within 2.5 % of the measured ones, and the sizing chose 8 column-sink units in place of 9.

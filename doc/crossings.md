@@ -10,34 +10,34 @@ Table 1 gives the verdict of each case against the rows and the command that mad
 
 | Case | Group | Corner | Set by --at | Verdict | Command |
 |------|-------|--------|-------------|---------|---------|
-| tt | locked corners | tt | as the corner | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt --at temp=27 --at vdd=1.2 --at vpix=1.8` |
-| ss_hot | locked corners | ss_hot | as the corner | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot --at temp=85 --at vdd=1.08 --at vpix=1.8` |
-| ff_cold | locked corners | ff_cold | as the corner | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/ff_cold --at temp=-40 --at vdd=1.32 --at vpix=1.8` |
+| tt | locked corners | tt | as the corner | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt --at temp=27 --at vdd=1.2 --at vpix=1.8` |
+| ss_hot | locked corners | ss_hot | as the corner | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot --at temp=85 --at vdd=1.08 --at vpix=1.8` |
+| ff_cold | locked corners | ff_cold | as the corner | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/ff_cold --at temp=-40 --at vdd=1.32 --at vpix=1.8` |
 | ss_hot_temp-40 | slow, 1.08 V, passives high | ss_hot | temp -40 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp-40 --at temp=-40 --at vdd=1.08 --at vpix=1.8` |
 | ss_hot_temp-20 | slow, 1.08 V, passives high | ss_hot | temp -20 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp-20 --at temp=-20 --at vdd=1.08 --at vpix=1.8` |
 | ss_hot_temp0 | slow, 1.08 V, passives high | ss_hot | temp 0 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp0 --at temp=0 --at vdd=1.08 --at vpix=1.8` |
-| ss_hot_temp27 | slow, 1.08 V, passives high | ss_hot | temp 27 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp27 --at temp=27 --at vdd=1.08 --at vpix=1.8` |
-| ss_low_temp-40 | slow, 1.08 V, passives low | ss_low | temp -40 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_low --samples 0 -j 1 --out build/crossings/ss_low_temp-40 --at temp=-40 --at vdd=1.08 --at vpix=1.8` |
-| ss_low_temp-20 | slow, 1.08 V, passives low | ss_low | temp -20 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_low --samples 0 -j 1 --out build/crossings/ss_low_temp-20 --at temp=-20 --at vdd=1.08 --at vpix=1.8` |
-| ss_low_temp0 | slow, 1.08 V, passives low | ss_low | temp 0 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_low --samples 0 -j 1 --out build/crossings/ss_low_temp0 --at temp=0 --at vdd=1.08 --at vpix=1.8` |
-| ss_low_temp27 | slow, 1.08 V, passives low | ss_low | temp 27 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_low --samples 0 -j 1 --out build/crossings/ss_low_temp27 --at temp=27 --at vdd=1.08 --at vpix=1.8` |
-| tt_temp-40_vdd1.08 | typical, 1.08 V | tt | temp -40, vdd 1.08 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt_temp-40_vdd1.08 --at temp=-40 --at vdd=1.08 --at vpix=1.8` |
-| tt_temp-20_vdd1.08 | typical, 1.08 V | tt | temp -20, vdd 1.08 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt_temp-20_vdd1.08 --at temp=-20 --at vdd=1.08 --at vpix=1.8` |
-| tt_temp0_vdd1.08 | typical, 1.08 V | tt | temp 0, vdd 1.08 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt_temp0_vdd1.08 --at temp=0 --at vdd=1.08 --at vpix=1.8` |
-| tt_temp27_vdd1.08 | typical, 1.08 V | tt | temp 27, vdd 1.08 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt_temp27_vdd1.08 --at temp=27 --at vdd=1.08 --at vpix=1.8` |
-| ff_high_vdd1.08 | fast, 85 C, passives high | ff_high | vdd 1.08 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_high --samples 0 -j 1 --out build/crossings/ff_high_vdd1.08 --at temp=85 --at vdd=1.08 --at vpix=1.8` |
-| ff_high_vdd1.32 | fast, 85 C, passives high | ff_high | vdd 1.32 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_high --samples 0 -j 1 --out build/crossings/ff_high_vdd1.32 --at temp=85 --at vdd=1.32 --at vpix=1.8` |
-| ff_cold_temp85_vdd1.08 | fast, 85 C, passives low | ff_cold | temp 85, vdd 1.08 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/ff_cold_temp85_vdd1.08 --at temp=85 --at vdd=1.08 --at vpix=1.8` |
-| ff_cold_temp85_vdd1.32 | fast, 85 C, passives low | ff_cold | temp 85, vdd 1.32 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/ff_cold_temp85_vdd1.32 --at temp=85 --at vdd=1.32 --at vpix=1.8` |
-| sf_low | sf and fs, 27 C, 1.2 V | sf_low | as the corner | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner sf_low --samples 0 -j 1 --out build/crossings/sf_low --at temp=27 --at vdd=1.2 --at vpix=1.8` |
+| ss_hot_temp27 | slow, 1.08 V, passives high | ss_hot | temp 27 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp27 --at temp=27 --at vdd=1.08 --at vpix=1.8` |
+| ss_low_temp-40 | slow, 1.08 V, passives low | ss_low | temp -40 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_low --samples 0 -j 1 --out build/crossings/ss_low_temp-40 --at temp=-40 --at vdd=1.08 --at vpix=1.8` |
+| ss_low_temp-20 | slow, 1.08 V, passives low | ss_low | temp -20 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_low --samples 0 -j 1 --out build/crossings/ss_low_temp-20 --at temp=-20 --at vdd=1.08 --at vpix=1.8` |
+| ss_low_temp0 | slow, 1.08 V, passives low | ss_low | temp 0 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_low --samples 0 -j 1 --out build/crossings/ss_low_temp0 --at temp=0 --at vdd=1.08 --at vpix=1.8` |
+| ss_low_temp27 | slow, 1.08 V, passives low | ss_low | temp 27 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_low --samples 0 -j 1 --out build/crossings/ss_low_temp27 --at temp=27 --at vdd=1.08 --at vpix=1.8` |
+| tt_temp-40_vdd1.08 | typical, 1.08 V | tt | temp -40, vdd 1.08 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt_temp-40_vdd1.08 --at temp=-40 --at vdd=1.08 --at vpix=1.8` |
+| tt_temp-20_vdd1.08 | typical, 1.08 V | tt | temp -20, vdd 1.08 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt_temp-20_vdd1.08 --at temp=-20 --at vdd=1.08 --at vpix=1.8` |
+| tt_temp0_vdd1.08 | typical, 1.08 V | tt | temp 0, vdd 1.08 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt_temp0_vdd1.08 --at temp=0 --at vdd=1.08 --at vpix=1.8` |
+| tt_temp27_vdd1.08 | typical, 1.08 V | tt | temp 27, vdd 1.08 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt_temp27_vdd1.08 --at temp=27 --at vdd=1.08 --at vpix=1.8` |
+| ff_high_vdd1.08 | fast, 85 C, passives high | ff_high | vdd 1.08 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_high --samples 0 -j 1 --out build/crossings/ff_high_vdd1.08 --at temp=85 --at vdd=1.08 --at vpix=1.8` |
+| ff_high_vdd1.32 | fast, 85 C, passives high | ff_high | vdd 1.32 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_high --samples 0 -j 1 --out build/crossings/ff_high_vdd1.32 --at temp=85 --at vdd=1.32 --at vpix=1.8` |
+| ff_cold_temp85_vdd1.08 | fast, 85 C, passives low | ff_cold | temp 85, vdd 1.08 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/ff_cold_temp85_vdd1.08 --at temp=85 --at vdd=1.08 --at vpix=1.8` |
+| ff_cold_temp85_vdd1.32 | fast, 85 C, passives low | ff_cold | temp 85, vdd 1.32 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_cold --samples 0 -j 1 --out build/crossings/ff_cold_temp85_vdd1.32 --at temp=85 --at vdd=1.32 --at vpix=1.8` |
+| sf_low | sf and fs, 27 C, 1.2 V | sf_low | as the corner | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner sf_low --samples 0 -j 1 --out build/crossings/sf_low --at temp=27 --at vdd=1.2 --at vpix=1.8` |
 | sf_high | sf and fs, 27 C, 1.2 V | sf_high | as the corner | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner sf_high --samples 0 -j 1 --out build/crossings/sf_high --at temp=27 --at vdd=1.2 --at vpix=1.8` |
-| fs_low | sf and fs, 27 C, 1.2 V | fs_low | as the corner | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner fs_low --samples 0 -j 1 --out build/crossings/fs_low --at temp=27 --at vdd=1.2 --at vpix=1.8` |
-| fs_high | sf and fs, 27 C, 1.2 V | fs_high | as the corner | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner fs_high --samples 0 -j 1 --out build/crossings/fs_high --at temp=27 --at vdd=1.2 --at vpix=1.8` |
-| ss_hot_temp85_vpix1.62 | slow, 1.08 V, pixel supply 10 % low | ss_hot | temp 85, vpix 1.62 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp85_vpix1.62 --at temp=85 --at vdd=1.08 --at vpix=1.62` |
+| fs_low | sf and fs, 27 C, 1.2 V | fs_low | as the corner | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner fs_low --samples 0 -j 1 --out build/crossings/fs_low --at temp=27 --at vdd=1.2 --at vpix=1.8` |
+| fs_high | sf and fs, 27 C, 1.2 V | fs_high | as the corner | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner fs_high --samples 0 -j 1 --out build/crossings/fs_high --at temp=27 --at vdd=1.2 --at vpix=1.8` |
+| ss_hot_temp85_vpix1.62 | slow, 1.08 V, pixel supply 10 % low | ss_hot | temp 85, vpix 1.62 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp85_vpix1.62 --at temp=85 --at vdd=1.08 --at vpix=1.62` |
 | ss_hot_temp-40_vpix1.62 | slow, 1.08 V, pixel supply 10 % low | ss_hot | temp -40, vpix 1.62 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp-40_vpix1.62 --at temp=-40 --at vdd=1.08 --at vpix=1.62` |
-| ss_hot_temp50 | between the corners | ss_hot | temp 50 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp50 --at temp=50 --at vdd=1.08 --at vpix=1.8` |
-| ff_high_temp27_vdd1.2 | between the corners | ff_high | temp 27, vdd 1.2 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_high --samples 0 -j 1 --out build/crossings/ff_high_temp27_vdd1.2 --at temp=27 --at vdd=1.2 --at vpix=1.8` |
-| tt_temp85_vdd1.32 | between the corners | tt | temp 85, vdd 1.32 | met | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt_temp85_vdd1.32 --at temp=85 --at vdd=1.32 --at vpix=1.8` |
+| ss_hot_temp50 | between the corners | ss_hot | temp 50 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_temp50 --at temp=50 --at vdd=1.08 --at vpix=1.8` |
+| ff_high_temp27_vdd1.2 | between the corners | ff_high | temp 27, vdd 1.2 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner ff_high --samples 0 -j 1 --out build/crossings/ff_high_temp27_vdd1.2 --at temp=27 --at vdd=1.2 --at vpix=1.8` |
+| tt_temp85_vdd1.32 | between the corners | tt | temp 85, vdd 1.32 | met (stretch missed: gain_error_stretch) | `signoff sim signoff/colamp_sky130_crossings.toml step --corner tt --samples 0 -j 1 --out build/crossings/tt_temp85_vdd1.32 --at temp=85 --at vdd=1.32 --at vpix=1.8` |
 
 ## 2 Worst Case of Each Row
 
@@ -45,14 +45,14 @@ Table 2 gives, for each row, the case whose figure lies farthest toward its limi
 
 | Row | Figure | Limit | Worst case | Value |
 |-----|--------|-------|------------|-------|
-| dark_drift | dark_drift_mv_per_us | at most 0.03 | ss_hot_temp-40_vpix1.62 | 0.01322 |
-| gain_error | gain_error_pct | at most 5 | sf_high | 0.7412 |
-| gain_error_stretch (stretch) | gain_error_pct | at most 1 | sf_high | 0.7412 |
-| settling | settle_ns | at most 500 | tt_temp85_vdd1.32 | 415.7 |
-| settling_dark | settle_dark_ns | at most 500 | ss_hot_temp-40_vpix1.62 | 385.6 |
-| settling_full | settle_full_ns | at most 500 | tt_temp85_vdd1.32 | 415.7 |
-| sink_headroom | sink_headroom_mv | at least 0 | ss_hot_temp-40_vpix1.62 | 302.9 |
-| supply_current | idd_ua | at most 3 | ff_high_vdd1.32 | 2.676 |
+| dark_drift | dark_drift_mv_per_us | at most 0.03 | ff_cold_temp85_vdd1.32 | 0.01912 |
+| gain_error | gain_error_pct | at most 5 | ff_cold_temp85_vdd1.32 | 2.147 |
+| gain_error_stretch (stretch) | gain_error_pct | at most 1 | ff_cold_temp85_vdd1.32 | 2.147 |
+| settling | settle_ns | at most 500 | ff_cold_temp85_vdd1.32 | 465.2 |
+| settling_dark | settle_dark_ns | at most 500 | ff_cold_temp85_vdd1.32 | 465.2 |
+| settling_full | settle_full_ns | at most 500 | ff_cold_temp85_vdd1.32 | 433.2 |
+| sink_headroom | sink_headroom_mv | at least 0 | ss_hot_temp-40_vpix1.62 | 302 |
+| supply_current | idd_ua | at most 3 | ff_high_vdd1.32 | 2.767 |
 
 ## 3 Figures
 
@@ -60,31 +60,31 @@ Table 3 gives every figure that the bench printed in each case, with its notes.
 
 | Case | col_dark_v | dvcol_mv | dvout_mv | dvcol_settled_mv | dvout_settled_mv | x_phi1_v | gn_phi1_v | gp_phi1_v | out_phi1_v | pd_dark_v | col_full_v | pd_dark_kit_v | col_dark_kit_v | col_full_kit_v | dvcol_kit_mv | dark_drift_kit_mv_per_us | junction_ff | gain_error_end_pct | gain_error_settled_pct | gain_error_pct | settle_dark_ns | settle_full_ns | settle_ns | idd_dark_ua | idd_full_ua | idd_ua | dark_drift_mv_per_us | sink_headroom_mv | Notes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.7487 | 150 | -300.4 | 150.1 | -301.2 | 0.6 | 0.4876 | 0.7006 | 0.4876 | 1.504 | 0.5997 | 1.504 | 0.7504 | 0.6013 | 150 | 0.009053 | 8.31 | 0.1204 | 0.352 | 0.352 | 276.6 | 375.2 | 375.2 | 2.473 | 2.456 | 2.473 | 0.005043 | 502.1 |  |
-| ss_hot | 0.7626 | 149.9 | -299.8 | 150 | -300.8 | 0.6 | 0.4737 | 0.5928 | 0.4736 | 1.504 | 0.6137 | 1.504 | 0.765 | 0.6168 | 149.2 | 0.08761 | 8.944 | 0.01387 | 0.2857 | 0.2857 | 283.3 | 395.1 | 395.1 | 2.486 | 2.472 | 2.486 | 0.006085 | 494 |  |
-| ff_cold | 0.7248 | 150.2 | -301.1 | 150.2 | -301.7 | 0.6 | 0.5127 | 0.7888 | 0.5127 | 1.504 | 0.5756 | 1.504 | 0.726 | 0.5755 | 151.3 | 0.01037 | 7.519 | 0.243 | 0.4 | 0.4 | 253.3 | 341.6 | 341.6 | 2.458 | 2.439 | 2.458 | 0.00435 | 500.5 |  |
-| ss_hot_temp-40 | 0.6875 | 149.8 | -298.1 | 149.7 | -299.2 | 0.589 | 0.5564 | 0.3701 | 0.5513 | 1.503 | 0.5387 | 1.503 | 0.6891 | 0.5402 | 149.8 | 0.007916 | 8.592 | 0.5442 | 0.1041 | 0.5442 | 385 | 261.2 | 385 | 2.365 | 2.405 | 2.405 | 0.01305 | 456.8 |  |
-| ss_hot_temp-20 | 0.7008 | 149.9 | -300.5 | 149.8 | -301 | 0.5958 | 0.5411 | 0.4077 | 0.5388 | 1.503 | 0.5519 | 1.503 | 0.7025 | 0.5537 | 149.6 | 0.00791 | 8.673 | 0.259 | 0.4463 | 0.4463 | 307 | 289.7 | 307 | 2.384 | 2.4 | 2.4 | 0.004258 | 464 |  |
-| ss_hot_temp0 | 0.7134 | 149.9 | -300.7 | 149.9 | -301 | 0.5987 | 0.5268 | 0.4443 | 0.5262 | 1.503 | 0.5644 | 1.503 | 0.7153 | 0.5667 | 149.4 | 0.007904 | 8.745 | 0.3278 | 0.412 | 0.412 | 149.4 | 314.4 | 314.4 | 2.404 | 2.405 | 2.405 | 0.0004448 | 470.4 |  |
-| ss_hot_temp27 | 0.7296 | 149.9 | -300.3 | 149.9 | -300.8 | 0.5997 | 0.5089 | 0.4924 | 0.5089 | 1.504 | 0.5807 | 1.503 | 0.7317 | 0.5833 | 149.3 | 0.007938 | 8.83 | 0.1825 | 0.302 | 0.302 | 183.3 | 343.4 | 343.4 | 2.43 | 2.423 | 2.43 | 0.002152 | 478.5 |  |
-| ss_low_temp-40 | 0.6883 | 150.2 | -300.7 | 150.1 | -301.5 | 0.5921 | 0.5558 | 0.3711 | 0.552 | 1.504 | 0.5393 | 1.504 | 0.6898 | 0.5409 | 149.9 | 0.01021 | 8.592 | 0.1083 | 0.3987 | 0.3987 | 356.9 | 270.6 | 356.9 | 2.36 | 2.378 | 2.378 | 0.007983 | 457.5 |  |
-| ss_low_temp-20 | 0.7016 | 150.2 | -301.4 | 150.2 | -301.8 | 0.5978 | 0.5406 | 0.4082 | 0.5394 | 1.504 | 0.5526 | 1.504 | 0.7032 | 0.5546 | 149.7 | 0.0102 | 8.672 | 0.3567 | 0.4697 | 0.4697 | 273 | 302.3 | 302.3 | 2.381 | 2.378 | 2.381 | 0.0008548 | 464.7 |  |
-| ss_low_temp0 | 0.7142 | 150.2 | -301.3 | 150.2 | -301.7 | 0.5995 | 0.5266 | 0.4443 | 0.5264 | 1.504 | 0.5652 | 1.504 | 0.716 | 0.5676 | 149.5 | 0.01019 | 8.745 | 0.3255 | 0.4293 | 0.4293 | 169.9 | 328.3 | 328.3 | 2.401 | 2.388 | 2.401 | 0.001326 | 471.2 |  |
-| ss_low_temp27 | 0.7305 | 150.2 | -300.9 | 150.2 | -301.5 | 0.5999 | 0.509 | 0.4923 | 0.509 | 1.504 | 0.5815 | 1.504 | 0.7325 | 0.5842 | 149.3 | 0.01023 | 8.829 | 0.2054 | 0.3777 | 0.3777 | 228.5 | 358.6 | 358.6 | 2.427 | 2.41 | 2.427 | 0.002763 | 479.3 |  |
-| tt_temp-40_vdd1.08 | 0.7064 | 150 | -300.7 | 150 | -301 | 0.5999 | 0.5334 | 0.4613 | 0.5334 | 1.504 | 0.5573 | 1.504 | 0.7076 | 0.5582 | 150.2 | 0.009025 | 8.086 | 0.2421 | 0.3125 | 0.3125 | 177.7 | 305.4 | 305.4 | 2.391 | 2.381 | 2.391 | 0.002209 | 479.5 |  |
-| tt_temp-20_vdd1.08 | 0.7197 | 150 | -300.6 | 150 | -301 | 0.6 | 0.5188 | 0.4973 | 0.5188 | 1.504 | 0.5707 | 1.504 | 0.721 | 0.5718 | 150.1 | 0.009019 | 8.162 | 0.2083 | 0.3085 | 0.3085 | 211.5 | 325.4 | 325.4 | 2.409 | 2.396 | 2.409 | 0.002577 | 487.1 |  |
-| tt_temp0_vdd1.08 | 0.7324 | 150 | -300.6 | 150.1 | -301.1 | 0.6 | 0.505 | 0.5332 | 0.505 | 1.504 | 0.5834 | 1.504 | 0.7338 | 0.5847 | 150 | 0.009013 | 8.231 | 0.1843 | 0.3221 | 0.3221 | 237.6 | 343.3 | 343.3 | 2.426 | 2.413 | 2.426 | 0.003103 | 494 |  |
-| tt_temp27_vdd1.08 | 0.7488 | 150 | -300.4 | 150.1 | -301.1 | 0.6 | 0.4873 | 0.5812 | 0.4873 | 1.504 | 0.5998 | 1.504 | 0.7504 | 0.6013 | 150 | 0.009053 | 8.31 | 0.126 | 0.3307 | 0.3307 | 267.7 | 365.5 | 365.5 | 2.45 | 2.435 | 2.45 | 0.004106 | 502.6 |  |
-| ff_high_vdd1.08 | 0.8006 | 149.9 | -299.3 | 150 | -300.5 | 0.6 | 0.4297 | 0.7702 | 0.4297 | 1.504 | 0.6515 | 1.504 | 0.802 | 0.6523 | 150.5 | 0.08902 | 7.827 | 0.1676 | 0.1834 | 0.1834 | 329.4 | 399.1 | 399.1 | 2.592 | 2.574 | 2.592 | 0.008917 | 543.1 |  |
-| ff_high_vdd1.32 | 0.8003 | 149.9 | -299.2 | 150 | -300.7 | 0.6 | 0.4305 | 1.009 | 0.4305 | 1.504 | 0.6513 | 1.504 | 0.802 | 0.6523 | 150.6 | 0.08902 | 7.827 | 0.2066 | 0.2182 | 0.2182 | 347.1 | 401.4 | 401.4 | 2.676 | 2.657 | 2.676 | 0.01102 | 542 |  |
-| ff_cold_temp85_vdd1.08 | 0.8015 | 150.2 | -299.7 | 150.3 | -301.3 | 0.6 | 0.4297 | 0.7702 | 0.4297 | 1.505 | 0.6524 | 1.505 | 0.8028 | 0.653 | 150.9 | 0.1149 | 7.827 | 0.2034 | 0.2658 | 0.2658 | 352.6 | 412.8 | 412.8 | 2.587 | 2.563 | 2.587 | 0.00887 | 544 |  |
-| ff_cold_temp85_vdd1.32 | 0.8012 | 150.2 | -301.5 | 150.3 | -302.6 | 0.6 | 0.4304 | 1.009 | 0.4304 | 1.505 | 0.6522 | 1.505 | 0.8028 | 0.653 | 151 | 0.1149 | 7.827 | 0.3819 | 0.6704 | 0.6704 | 375 | 413.6 | 413.6 | 2.667 | 2.644 | 2.667 | 0.01124 | 543.1 |  |
-| sf_low | 0.7797 | 150.2 | -301.5 | 150.2 | -302.5 | 0.5984 | 0.4552 | 0.5582 | 0.4552 | 1.504 | 0.6307 | 1.504 | 0.7819 | 0.6338 | 149.1 | 0.01026 | 9.065 | 0.398 | 0.6668 | 0.6668 | 316.3 | 377.4 | 377.4 | 2.439 | 2.418 | 2.439 | 0.006081 | 533.1 |  |
-| sf_high | 0.7789 | 149.9 | -301.3 | 149.9 | -302.1 | 0.5967 | 0.4558 | 0.5577 | 0.4558 | 1.503 | 0.6299 | 1.503 | 0.7812 | 0.6328 | 149.2 | 0.007964 | 9.065 | 0.531 | 0.7412 | 0.7412 | 289.9 | 364 | 364 | 2.447 | 2.439 | 2.447 | 0.005715 | 532.2 |  |
-| fs_low | 0.7182 | 150.2 | -300.5 | 150.2 | -301.5 | 0.6 | 0.5203 | 0.8469 | 0.5203 | 1.505 | 0.5692 | 1.505 | 0.7196 | 0.5693 | 151.4 | 0.01038 | 7.491 | 0.05057 | 0.3399 | 0.3399 | 244.6 | 394 | 394 | 2.51 | 2.496 | 2.51 | 0.004429 | 472.3 |  |
-| fs_high | 0.7174 | 149.9 | -299.9 | 149.9 | -300.6 | 0.6 | 0.5203 | 0.8469 | 0.5203 | 1.504 | 0.5684 | 1.504 | 0.7188 | 0.5688 | 150.8 | 0.008026 | 7.492 | 0.0316 | 0.2421 | 0.2421 | 226.6 | 376.8 | 376.8 | 2.514 | 2.507 | 2.514 | 0.004075 | 471.5 |  |
-| ss_hot_temp85_vpix1.62 | 0.6086 | 149.9 | -299.7 | 150 | -300.8 | 0.6 | 0.4737 | 0.5928 | 0.4736 | 1.323 | 0.4598 | 1.323 | 0.6111 | 0.4631 | 149 | 0.0854 | 9.133 | 0.01697 | 0.2874 | 0.2874 | 284 | 396.7 | 396.7 | 2.474 | 2.46 | 2.474 | 0.006223 | 340.1 |  |
-| ss_hot_temp-40_vpix1.62 | 0.5335 | 149.8 | -298 | 149.7 | -299.1 | 0.589 | 0.5564 | 0.3701 | 0.5513 | 1.322 | 0.3847 | 1.322 | 0.5351 | 0.3864 | 149.5 | 0.00663 | 8.755 | 0.5613 | 0.1189 | 0.5613 | 385.6 | 263 | 385.6 | 2.348 | 2.388 | 2.388 | 0.01322 | 302.9 |  |
-| ss_hot_temp50 | 0.7429 | 149.9 | -300.1 | 149.9 | -300.8 | 0.5999 | 0.4947 | 0.5325 | 0.4947 | 1.504 | 0.594 | 1.504 | 0.7452 | 0.5969 | 149.2 | 0.009086 | 8.887 | 0.1179 | 0.2959 | 0.2959 | 233.4 | 365.3 | 365.3 | 2.452 | 2.442 | 2.452 | 0.003498 | 484.8 |  |
-| ff_high_temp27_vdd1.2 | 0.7668 | 149.9 | -300 | 149.9 | -300.8 | 0.6 | 0.4659 | 0.7893 | 0.4659 | 1.504 | 0.6178 | 1.504 | 0.7681 | 0.6183 | 150.6 | 0.008051 | 7.728 | 0.06392 | 0.2881 | 0.2881 | 287.3 | 368.4 | 368.4 | 2.505 | 2.491 | 2.505 | 0.005635 | 524.4 |  |
-| tt_temp85_vdd1.32 | 0.7819 | 150 | -299.6 | 150.1 | -301.2 | 0.6 | 0.4523 | 0.9206 | 0.4523 | 1.505 | 0.6329 | 1.504 | 0.784 | 0.6351 | 149.9 | 0.09987 | 8.417 | 0.1305 | 0.3447 | 0.3447 | 343.8 | 415.7 | 415.7 | 2.561 | 2.541 | 2.561 | 0.01014 | 518.6 |  |
+| tt | 0.748 | 150 | -296.3 | 150.1 | -297.4 | 0.6 | 0.4704 | 0.699 | 0.4704 | 1.504 | 0.599 | 1.504 | 0.7458 | 0.5967 | 149.9 | 0.009048 | 8.31 | 1.25 | 0.9013 | 1.25 | 344.3 | 378.9 | 378.9 | 2.604 | 2.584 | 2.604 | 0.00822 | 500.7 |  |
+| ss_hot | 0.7616 | 149.9 | -295.8 | 150 | -297.3 | 0.6 | 0.4542 | 0.5908 | 0.4542 | 1.504 | 0.6126 | 1.504 | 0.7598 | 0.6115 | 149.1 | 0.08755 | 8.944 | 1.354 | 0.8968 | 1.354 | 363.4 | 401.3 | 401.3 | 2.647 | 2.631 | 2.647 | 0.01125 | 491.9 |  |
+| ff_cold | 0.7245 | 150.2 | -296.5 | 150.2 | -297.4 | 0.6 | 0.4974 | 0.7868 | 0.4974 | 1.504 | 0.5752 | 1.504 | 0.722 | 0.5716 | 151.2 | 0.01036 | 7.519 | 1.298 | 1.027 | 1.298 | 329.8 | 349.8 | 349.8 | 2.565 | 2.538 | 2.565 | 0.006391 | 499.7 |  |
+| ss_hot_temp-40 | 0.6872 | 149.8 | -296.8 | 149.8 | -296.9 | 0.5888 | 0.5421 | 0.3687 | 0.5396 | 1.503 | 0.5382 | 1.503 | 0.6851 | 0.536 | 149.8 | 0.007911 | 8.592 | 0.9816 | 0.9365 | 0.9816 | 192.5 | 291.8 | 291.8 | 2.543 | 2.555 | 2.555 | 0.001714 | 455.9 |  |
+| ss_hot_temp-20 | 0.7003 | 149.9 | -297.2 | 149.9 | -297.6 | 0.5978 | 0.5264 | 0.4058 | 0.526 | 1.503 | 0.5514 | 1.503 | 0.6983 | 0.5496 | 149.5 | 0.007905 | 8.673 | 0.8252 | 0.7424 | 0.8252 | 233.8 | 317 | 317 | 2.556 | 2.551 | 2.556 | 0.002452 | 462.9 |  |
+| ss_hot_temp0 | 0.7128 | 149.9 | -297 | 149.9 | -297.4 | 0.5997 | 0.5117 | 0.442 | 0.5116 | 1.503 | 0.5638 | 1.503 | 0.7109 | 0.5624 | 149.3 | 0.007898 | 8.745 | 0.9211 | 0.795 | 0.9211 | 263.1 | 337.5 | 337.5 | 2.572 | 2.561 | 2.572 | 0.003412 | 469.2 |  |
+| ss_hot_temp27 | 0.7289 | 149.9 | -296.7 | 149.9 | -297.4 | 0.6 | 0.4928 | 0.4902 | 0.4928 | 1.504 | 0.5799 | 1.503 | 0.727 | 0.5787 | 149.2 | 0.007933 | 8.83 | 1.03 | 0.8285 | 1.03 | 296.5 | 360.3 | 360.3 | 2.597 | 2.582 | 2.597 | 0.005154 | 476.9 |  |
+| ss_low_temp-40 | 0.6879 | 150.2 | -296.8 | 150.2 | -297.1 | 0.5936 | 0.5417 | 0.3694 | 0.5403 | 1.504 | 0.5388 | 1.504 | 0.6858 | 0.5368 | 149.8 | 0.0102 | 8.592 | 1.18 | 1.099 | 1.18 | 232 | 302.6 | 302.6 | 2.541 | 2.533 | 2.541 | 0.001881 | 456.7 |  |
+| ss_low_temp-20 | 0.7012 | 150.2 | -296.8 | 150.2 | -297.2 | 0.5992 | 0.5262 | 0.4061 | 0.5261 | 1.504 | 0.5521 | 1.504 | 0.699 | 0.5505 | 149.5 | 0.01019 | 8.672 | 1.194 | 1.059 | 1.194 | 267.4 | 330.5 | 330.5 | 2.553 | 2.535 | 2.553 | 0.002747 | 463.7 |  |
+| ss_low_temp0 | 0.7137 | 150.2 | -296.5 | 150.2 | -297.1 | 0.5999 | 0.5116 | 0.4421 | 0.5116 | 1.504 | 0.5646 | 1.504 | 0.7116 | 0.5633 | 149.3 | 0.01018 | 8.745 | 1.289 | 1.094 | 1.289 | 296 | 351.9 | 351.9 | 2.569 | 2.547 | 2.569 | 0.003838 | 470 |  |
+| ss_low_temp27 | 0.7298 | 150.2 | -296.1 | 150.2 | -297.1 | 0.6 | 0.4927 | 0.4903 | 0.4927 | 1.505 | 0.5808 | 1.504 | 0.7278 | 0.5796 | 149.2 | 0.01022 | 8.829 | 1.413 | 1.111 | 1.413 | 330.1 | 374.9 | 374.9 | 2.593 | 2.57 | 2.593 | 0.005764 | 477.8 |  |
+| tt_temp-40_vdd1.08 | 0.7062 | 150 | -296.9 | 150 | -297.2 | 0.6 | 0.5193 | 0.4587 | 0.5193 | 1.504 | 0.5571 | 1.504 | 0.7036 | 0.5542 | 150.1 | 0.00902 | 8.086 | 1.053 | 0.9548 | 1.053 | 251.8 | 316.5 | 316.5 | 2.559 | 2.543 | 2.559 | 0.002916 | 479 |  |
+| tt_temp-20_vdd1.08 | 0.7195 | 150 | -296.7 | 150 | -297.2 | 0.6 | 0.5039 | 0.4951 | 0.5039 | 1.504 | 0.5704 | 1.504 | 0.7168 | 0.5676 | 150 | 0.009014 | 8.162 | 1.099 | 0.9615 | 1.099 | 276.2 | 332.8 | 332.8 | 2.571 | 2.554 | 2.571 | 0.003626 | 486.3 |  |
+| tt_temp0_vdd1.08 | 0.7321 | 150 | -296.5 | 150.1 | -297.2 | 0.6 | 0.4891 | 0.5313 | 0.4891 | 1.504 | 0.583 | 1.504 | 0.7295 | 0.5803 | 150 | 0.009008 | 8.231 | 1.158 | 0.9666 | 1.158 | 299.3 | 348.2 | 348.2 | 2.583 | 2.566 | 2.583 | 0.004626 | 493 |  |
+| tt_temp27_vdd1.08 | 0.7483 | 150 | -296.3 | 150.1 | -297.3 | 0.6 | 0.4701 | 0.5794 | 0.4701 | 1.504 | 0.5993 | 1.504 | 0.7458 | 0.5967 | 149.9 | 0.009048 | 8.31 | 1.245 | 0.9542 | 1.245 | 328.9 | 369.9 | 369.9 | 2.6 | 2.582 | 2.6 | 0.006517 | 501.3 |  |
+| ff_high_vdd1.08 | 0.7999 | 149.9 | -295.4 | 150 | -297 | 0.6 | 0.4088 | 0.7683 | 0.4088 | 1.504 | 0.6508 | 1.504 | 0.7968 | 0.6472 | 150.5 | 0.08897 | 7.827 | 1.45 | 1.007 | 1.45 | 375.4 | 406.9 | 406.9 | 2.711 | 2.699 | 2.711 | 0.01355 | 540.3 |  |
+| ff_high_vdd1.32 | 0.7996 | 149.9 | -295.2 | 150 | -297.6 | 0.6 | 0.4095 | 1.007 | 0.4095 | 1.504 | 0.6504 | 1.504 | 0.7968 | 0.6471 | 150.5 | 0.08897 | 7.827 | 1.538 | 0.8258 | 1.538 | 416 | 416.3 | 416.3 | 2.767 | 2.754 | 2.767 | 0.01772 | 531.9 |  |
+| ff_cold_temp85_vdd1.08 | 0.8009 | 150.2 | -294.3 | 150.3 | -296.5 | 0.6 | 0.4089 | 0.7683 | 0.4089 | 1.505 | 0.6518 | 1.505 | 0.7977 | 0.6478 | 150.9 | 0.1148 | 7.827 | 1.986 | 1.358 | 1.986 | 407 | 423.8 | 423.8 | 2.701 | 2.683 | 2.701 | 0.01422 | 542.7 |  |
+| ff_cold_temp85_vdd1.32 | 0.8006 | 150.2 | -293.9 | 150.3 | -297.3 | 0.6 | 0.4095 | 1.007 | 0.4095 | 1.505 | 0.6515 | 1.505 | 0.7977 | 0.6478 | 150.9 | 0.1148 | 7.827 | 2.147 | 1.093 | 2.147 | 465.2 | 433.2 | 465.2 | 2.753 | 2.734 | 2.753 | 0.01912 | 536.7 |  |
+| sf_low | 0.7789 | 150.2 | -296 | 150.2 | -297.5 | 0.5997 | 0.4361 | 0.557 | 0.4361 | 1.504 | 0.6297 | 1.504 | 0.7773 | 0.6293 | 149 | 0.01025 | 9.065 | 1.455 | 1.001 | 1.455 | 394.8 | 366.5 | 394.8 | 2.579 | 2.54 | 2.579 | 0.01148 | 531.3 |  |
+| sf_high | 0.778 | 149.9 | -296.9 | 150 | -297.9 | 0.599 | 0.4363 | 0.5567 | 0.4363 | 1.503 | 0.6289 | 1.503 | 0.7766 | 0.6283 | 149.1 | 0.00796 | 9.065 | 0.9616 | 0.6729 | 0.9616 | 353.2 | 360.3 | 360.3 | 2.585 | 2.558 | 2.585 | 0.009855 | 529 |  |
+| fs_low | 0.7177 | 150.2 | -295.6 | 150.2 | -297 | 0.6 | 0.5047 | 0.8447 | 0.5047 | 1.505 | 0.5686 | 1.505 | 0.715 | 0.5647 | 151.3 | 0.01037 | 7.491 | 1.561 | 1.133 | 1.561 | 292.3 | 413.7 | 413.7 | 2.632 | 2.624 | 2.632 | 0.005538 | 471.2 |  |
+| fs_high | 0.7168 | 149.9 | -296.3 | 150 | -297.4 | 0.6 | 0.5046 | 0.8447 | 0.5046 | 1.504 | 0.5678 | 1.504 | 0.7142 | 0.5642 | 150.7 | 0.008021 | 7.492 | 1.143 | 0.8515 | 1.143 | 265.8 | 389.4 | 389.4 | 2.641 | 2.64 | 2.641 | 0.005041 | 470.3 |  |
+| ss_hot_temp85_vpix1.62 | 0.6076 | 149.9 | -295.7 | 150 | -297.3 | 0.6 | 0.4542 | 0.5908 | 0.4542 | 1.323 | 0.4587 | 1.323 | 0.6058 | 0.4579 | 148.9 | 0.08534 | 9.133 | 1.36 | 0.8967 | 1.36 | 364 | 402.8 | 402.8 | 2.635 | 2.619 | 2.635 | 0.01149 | 337.9 |  |
+| ss_hot_temp-40_vpix1.62 | 0.5331 | 149.8 | -296.7 | 149.8 | -296.8 | 0.5888 | 0.5421 | 0.3687 | 0.5396 | 1.322 | 0.3843 | 1.322 | 0.5311 | 0.3823 | 149.6 | 0.006626 | 8.755 | 0.9804 | 0.9336 | 0.9804 | 193.3 | 293.5 | 293.5 | 2.526 | 2.539 | 2.539 | 0.001727 | 302 |  |
+| ss_hot_temp50 | 0.7421 | 149.9 | -296.4 | 150 | -297.4 | 0.6 | 0.4772 | 0.5306 | 0.4772 | 1.504 | 0.5931 | 1.504 | 0.7403 | 0.592 | 149.1 | 0.00908 | 8.887 | 1.118 | 0.8312 | 1.118 | 322.3 | 378.1 | 378.1 | 2.618 | 2.602 | 2.618 | 0.00715 | 483 |  |
+| ff_high_temp27_vdd1.2 | 0.7663 | 149.9 | -296.3 | 150 | -297.5 | 0.6 | 0.4479 | 0.7877 | 0.4479 | 1.504 | 0.6172 | 1.504 | 0.7635 | 0.6138 | 150.5 | 0.008047 | 7.728 | 1.155 | 0.819 | 1.155 | 341.3 | 376.6 | 376.6 | 2.612 | 2.602 | 2.612 | 0.008722 | 522.4 |  |
+| tt_temp85_vdd1.32 | 0.781 | 150 | -294.9 | 150.1 | -297.6 | 0.6 | 0.432 | 0.9188 | 0.432 | 1.505 | 0.6319 | 1.504 | 0.7788 | 0.6299 | 149.9 | 0.09981 | 8.417 | 1.702 | 0.9004 | 1.702 | 423 | 427.7 | 427.7 | 2.667 | 2.65 | 2.667 | 0.01768 | 511.5 |  |
