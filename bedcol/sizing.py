@@ -530,6 +530,18 @@ class Evaluation:
         return max(values["step.idd_ua"] for values in self.figures.values())
 
 
+def shortfall(result):
+    """How far a design falls short: its count of failed row cases, then the worst
+    ratio of a failed value to its bound, so that of two designs that miss as
+    many cases the nearer one is kept."""
+    worst = 0.0
+    for _, _, value, bound in result.failures:
+        value, bound = abs(float(value)), abs(float(bound))
+        if bound > 0 and value > 0:
+            worst = max(worst, value / bound, bound / value)
+    return len(result.failures), worst
+
+
 def _bound(row, margin):
     if row.high is not None:
         return "max", row.high * (1 - margin)
@@ -698,7 +710,7 @@ def search(context, topology, log):
     met = found is not None
     if not met:
         log(f"{topology}: no capacitor units meet gain error and noise")
-        found = min(tried, key=lambda result: len(result.failures))
+        found = min(tried, key=shortfall)
     design = found.design
     log(f"{topology}: cf {design['units']['cf']}, cs {design['units']['cs']}, cc {design['units']['ccn']} units")
 
@@ -725,7 +737,10 @@ def search(context, topology, log):
                                               for role in design["sizes"] if role.startswith("sw_")))
 
     # currents, smallest total first
-    options = sorted(((p, n) for p in range(4, 21) for n in range(3, 13)), key=lambda pair: (pair[0] + pair[1], pair[0]))
+    # The bias edge's reference branches must draw at most an eighth of what they bias.
+    least = sizing.get("mirror_ratio_min", 8)
+    options = sorted(((p, n) for p in range(least, 21) for n in range(least, 13)),
+                     key=lambda pair: (pair[0] + pair[1], pair[0]))
     best = None
     for p, n in options:
         trial = _with(_with(design, "inv_p", fingers=p), "src_col", fingers=n)
@@ -733,7 +748,7 @@ def search(context, topology, log):
         if result.passed:
             log(f"{topology}: inverter {p} units, column sink {n} units of ibias")
             return result, met
-        if best is None or len(result.failures) < len(best.failures):
+        if best is None or shortfall(result) < shortfall(best):
             best = result
     log(f"{topology}: no current meets every row; kept the design with fewest failures")
     return best, False
@@ -752,7 +767,7 @@ def _where(spec, row, case, slice_name):
     if row.figure.startswith("$slice."):
         return f"the bounding box of {slice_name}"
     if row.samples:
-        return f"{case.corner.name} samples"
+        return f"{case.name} samples"
     return case.name
 
 
@@ -806,8 +821,8 @@ def record(config, root=".", log=print):
             continue
         seen = set()
         for case in spec.cases(row):
-            # mismatch samples run at the typical corner only
-            if row.samples and case.corner != spec.corners[0]:
+            # a sample row without corners runs at the typical corner only
+            if row.samples and not row.corners and case.corner != spec.corners[0]:
                 continue
             where = _where(spec, row, case, slice_name)
             if where in seen or row.figure not in full.figures[case.name]:

@@ -45,7 +45,7 @@ The design review of the plan, held before any design work, found the faults bel
      - A cascoded inverter may keep the gain error under 5 % with its L halved, so the fault would not be caught.
      - serious
      - The sizing predicts the halved-L gain error, and a fault that stays under 5 % is a listed miss. The design is not weakened.
-     - ``build/*/design.json`` holds the halved-L prediction for both kits (``bedcol size``): at most 1.93 % on SKY130 and 3.94 % on SG13G2, both under 5 %, so both stand in ``signoff/pending`` as predicted misses; fault entry, issue 4.
+     - ``build/*/design.json`` holds the halved-L prediction for both kits (``bedcol size``): at most 1.93 % on SKY130 and 3.65 % on SG13G2, both under 5 %, so both stand in ``signoff/pending`` as predicted misses; fault entry, issue 4.
    * - R6
      - The first gain-error formula printed 195.5 % for a correct stage and 4.5 % for a stage of the wrong sign.
      - serious
@@ -55,7 +55,7 @@ The design review of the plan, held before any design work, found the faults bel
      - A plain inverter gave 6.8 % gain error at tt and 8.3 % at ss_hot before layout, mostly from output-to-gate coupling.
      - serious
      - Cascoded input devices and a coupling term in the sizing equations.
-     - The slice is cascoded; the step bench after extraction at every corner. The sizing's charge network carries the gate-to-output couplings, with an allowance per auto-zero switch finger from extraction (Section 5, Z2), and the sizing rejects the plain inverter on SKY130 at up to 10.08 % predicted gain error.
+     - The slice is cascoded; the step bench after extraction at every corner. The sizing's charge network carries the gate-to-output couplings, with an allowance per auto-zero switch finger from extraction (Section 5, Z2), and the sizing rejects the plain inverter on SKY130 at up to 7.30 % predicted gain error.
    * - R8
      - A 0.5 uA column-line source on a 1 pF line settles to 1 % in 744 ns, and more current broke the 3 uA budget with 4:1 mirrors.
      - serious
@@ -185,7 +185,7 @@ The first slice was reviewed after it passed DRC, LVS and its step rows at the t
      - In 30 mismatch samples at tt with a seed the project never used, one sample settled in 516.6 ns and the supply current reached 2.974 uA.
      - serious
      - Reference devices of four units in the bench mirror, the 0.84/2 um inverter PMOS, quarter-current cascode branches and decoupled bias lines (README, Sections 5.2 and 6.4).
-     - Rows settling_mismatch and supply_current_mismatch over 20 fixed-seed samples at tt; on the sized slice, 30 samples with the new seed 303 settled in at most 422.2 ns and drew at most 2.794 uA (README, Section 6.4), so the review case left ``signoff/pending``.
+     - Rows settling_mismatch and supply_current_mismatch over 20 fixed-seed samples at tt; on the sized slice, 30 samples with the new seed 303 settled in at most 412.3 ns and drew at most 2.763 uA (README, Section 6.4), so the review case left ``signoff/pending``.
 
 4 Review of the Changed Plan
 ============================
@@ -245,11 +245,11 @@ The slice was resized by ``bedcol size configs/sky130.toml`` and signed off afte
      - With 2 x 2 unit reference devices the supply current of the sized slice reached 2.969 uA in 20 mismatch samples at tt.
      - serious
      - Reference devices of 4 x 4 units in the bench mirror, and the mirrors' mismatch spread in the sizing, held at the expected largest of the row's samples.
-     - Row supply_current_mismatch over 20 fixed-seed samples at tt (2.846 uA at most on the present slice, ``make signoff``).
+     - Row supply_current_mismatch over 20 fixed-seed samples at tt (2.758 uA at most on the present slice, ``make signoff``).
    * - Z4
      - At ff, 85 C, 1.32 V the dark period of the sized slice settled in 648.7 ns (passives low) and 507.0 ns (passives high), between the corners (``make crossings``). The PMOS half of the bias switch, 3 x 1/0.35 um lvt, has its gate only vdd - vbp, about 0.3 V, past its source when open; there it leaked about 10 pA a finger from gp to vbp, and the output drifted 0.55 mV/us over the 5 us hold that gives the settled value.
      - serious
-     - Off-state tables of each device (``tables/KIT/*_off.tsv``), the leakage of the open auto-zero and bias switches and the output drift it gives in the sizing, a criterion that each gate's leakage move the output by at most a tenth of the 3 mV band over the hold, and lengths of 0.35 to 1 um open to those two switches. The bias switch became 3 x 1/0.5 um and the inverter 13 units; the case settled in 463.0 ns and drifted 0.10 mV/us.
+     - Off-state tables of each device (``tables/KIT/*_off.tsv``), the leakage of the open auto-zero and bias switches and the output drift it gives in the sizing, a criterion that each gate's leakage move the output by at most a tenth of the 3 mV band over the hold, and lengths of 0.35 to 1 um open to those two switches. The bias switch became 3 x 1/0.5 um, and the case settled in 465.2 ns and drifted 0.10 mV/us.
      - Rows gain_error_ff_hot, settling_ff_hot and supply_current_ff_hot at ff_cold with 85 C and 1.08 and 1.32 V; the off-state entries of the table check; ``tests/test_sizing.py`` (an off current just past the criterion changes the bias switch); ``make crossings``.
    * - Z5
      - The first predicted gain error was the settled one, and the measured figure, the greater of the end-of-phi2 and settled values, was up to 1.7 times larger.
@@ -261,3 +261,8 @@ The slice was resized by ``bedcol size configs/sky130.toml`` and signed off afte
      - minor
      - None yet; the sizing holds sw_rst to its settling criterion in phi1 at every case.
      - Nothing yet: no bench runs a full-scale period after a full-scale one.
+   * - Z7
+     - In 20 mismatch samples with seed 404 at ff, 85 C, 1.32 V, one sample of the sized slice settled in 505.0 ns and one printed 6.22 % gain error at the end of phi2, whose full-scale period ended about 10 mV above its long repeat.
+     - serious
+     - Rows of mismatch at that case, which the sizing now holds; of two designs that miss as many row cases the sizing keeps the nearer one. A slice of 14 inverter and 7 sink units passed the settling case but breaks the 8:1 mirror floor, so none is mended yet and the cause of the 10 mV is not found.
+     - Rows settling_mismatch_ff_hot, supply_current_mismatch_ff_hot and gain_error_mismatch_ff_hot over signoff's 20 fixed-seed samples at ff_cold with 85 C and 1.32 V (at most 498.7 ns, 2.879 uA and 3.185 %, ``make signoff``); the seed 404 cases stand in ``signoff/pending`` as bedcol:miss:step_mismatch_ff_hot_seed404.

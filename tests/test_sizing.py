@@ -209,3 +209,25 @@ def test_predicted_bias_switch_leak_against_a_fresh_ngspice_point(context):
     operating point of one 1/0.35 um device at that bias, which gave 10.22 pA."""
     table = context["look"].off("pfet_lvt", "ff", 85.0)
     assert table.leak(0.35, 0.015, 0.298, 0.298) == pytest.approx(10.22e-12, rel=0.10)
+
+
+# ------------------------------------------------------------------
+# The nearer of two designs that miss as many cases
+# ------------------------------------------------------------------
+
+def _missing(*failures):
+    return sizing.Evaluation({}, {}, {}, list(failures))
+
+
+def test_shortfall_keeps_the_nearer_design_in_both_orders():
+    near = _missing(("settling", "tt", 452.0, 450.0), ("psrr", "tt", 43.0, 44.0))
+    far = _missing(("settling", "tt", 470.0, 450.0), ("psrr", "tt", 43.9, 44.0))
+    assert min([near, far], key=sizing.shortfall) is near
+    assert min([far, near], key=sizing.shortfall) is near
+
+
+def test_shortfall_counts_failures_first():
+    one = _missing(("settling", "tt", 600.0, 450.0))
+    two = _missing(("settling", "tt", 451.0, 450.0), ("area", "tt", 1901.0, 1900.0))
+    assert min([two, one], key=sizing.shortfall) is one
+    assert sizing.shortfall(_missing()) == (0, 0.0)

@@ -79,7 +79,7 @@ Table 2 lists the bench conditions that are not fixed by the specification.
 | pixel supply, select gate, reset gate off level | 1.8 V | the highest level of nfet_01v8 and pfet_01v8 |
 | reset drain (vrst) | pixel supply less 0.3 V | a hard reset through the PMOS, with its gate 0.3 V past its source when off; the crossings set the pixel supply with `--at vpix=` and vrst follows |
 | vref | 0.60 V | the output runs from the auto-zero level (0.43 to 0.56 V over the cases of `make crossings`) to vref and down to vref less 300 mV, so the dark and the full-scale transfer travel about equally far |
-| ibias | 0.10 uA | reference current; the inverter PMOS and the column sink are whole numbers of the bench's reference units, as the sizing chooses them (13 and 9 in the present `build/sky130/design.json`) |
+| ibias | 0.10 uA | reference current; the inverter PMOS and the column sink are whole numbers of the bench's reference units, as the sizing chooses them (13 and 8 in the present `build/sky130/design.json`) |
 | bench reference devices | four units in series, four times in parallel | a unit's W/L at sixteen times its area, for matching (Sections 6.4 and 7.4) |
 | cascode bias branches | four units in series, a quarter of ibias | the bias voltages of a unit's current density at a quarter of its current |
 | bias line decoupling | one 1 pF MIM capacitor (20 x 25 um) on each of vbp, vbn, vcp and vcn | stands for the bias edge's decoupling |
@@ -162,7 +162,7 @@ Each crossing that failed is kept as rows of the project's own in `signoff/colam
 
 ### 6.4 Mismatch
 
-The rows settling_mismatch and supply_current_mismatch hold settle_ns and idd_ua in every one of 20 of signoff's fixed-seed mismatch samples at tt. In the signoff run of the extracted mended slice they reached at most 420.6 ns and 2.704 uA (`make signoff`). With single reference units in the bench mirror and a 0.42/1 um inverter PMOS, in an uncommitted state of this change, the supply current of 30 samples with seed 101 spread from 2.08 to 3.03 uA (`signoff sim signoff/colamp_sky130.toml step --corner tt --samples 30 --seed 101`), because the inverter PMOS works in weak inversion, where its current follows its threshold closely. The reference pairs of Table 2 and the 0.84/2 um PMOS narrowed the spread. On the mended slice the same command gave 2.22 to 2.71 uA and at most 433.4 ns, and seed 202 gave 2.30 to 2.64 uA and at most 407.5 ns. The case that the review found with a seed the project never used (516.6 ns and 2.974 uA in 30 samples) stood in `signoff/pending` until a review with a new seed found no sample over a limit. On the sized slice of Section 7, 30 samples with seed 303, which the project had not used, settled in at most 422.2 ns and drew at most 2.794 uA (`signoff sim signoff/colamp_sky130.toml step --corner tt --samples 30 --seed 303`), so the row is out.
+The rows settling_mismatch and supply_current_mismatch hold settle_ns and idd_ua in every one of 20 of signoff's fixed-seed mismatch samples at tt. In the signoff run of the extracted mended slice they reached at most 420.6 ns and 2.704 uA (`make signoff`). With single reference units in the bench mirror and a 0.42/1 um inverter PMOS, in an uncommitted state of this change, the supply current of 30 samples with seed 101 spread from 2.08 to 3.03 uA (`signoff sim signoff/colamp_sky130.toml step --corner tt --samples 30 --seed 101`), because the inverter PMOS works in weak inversion, where its current follows its threshold closely. The reference pairs of Table 2 and the 0.84/2 um PMOS narrowed the spread. On the mended slice the same command gave 2.22 to 2.71 uA and at most 433.4 ns, and seed 202 gave 2.30 to 2.64 uA and at most 407.5 ns. The case that the review found with a seed the project never used (516.6 ns and 2.974 uA in 30 samples) stood in `signoff/pending` until a review with a new seed found no sample over a limit. On the sized slice of Section 7, 30 samples with seed 303, which the project had not used, settled in at most 412.3 ns and drew at most 2.763 uA (`signoff sim signoff/colamp_sky130.toml step --corner tt --samples 30 --seed 303`), so the row is out.
 
 ## 7 Sizing
 
@@ -184,7 +184,7 @@ The search takes the inverter NMOS, then the capacitor units (Cs twice Cf), then
 
 ### 7.3 Choices
 
-Table 8 gives the sized SKY130 slice (`bedcol size configs/sky130.toml`). The plain inverter misses 14 row cases with a gain error up to 10.08 %, because its output couples onto the gates; the cascoded one misses one, so the cascode is kept. No design meets every row with the margins: settling_ff_hot at ff_cold, 85 C, 1.08 V is predicted at 452.8 ns against the 450 ns that the 10 % margin leaves, and one more unit of either current breaks the supply current margin. This stands in `signoff/pending` as bedcol:sizing:sky130; the rows themselves are met (Section 7.4).
+Table 8 gives the sized SKY130 slice (`bedcol size configs/sky130.toml`). The plain inverter misses 23 row cases with a gain error up to 7.30 %, because its output couples onto the gates; the cascoded one misses two, so the cascode is kept. No design meets every row with the margins. At ff_cold, 85 C, settling is predicted at 452.8 ns at 1.08 V against the 450 ns that the 10 % margin leaves, and the expected largest of 20 mismatch samples at 1.32 V at 482.1 ns against 475 ns. One more unit of inverter current breaks the supply current margins, and the column sink may not go below 8 units, because the bias edge's reference branches must draw at most an eighth of what they bias (architecture, Section 3.5). The sizing keeps the design nearest to meeting the margins. This stands in `signoff/pending` as bedcol:sizing:sky130, and the rows themselves are met (Section 7.4).
 
 | Role | Device | W/L (um) | Fingers |
 |------|--------|----------|---------|
@@ -194,15 +194,16 @@ Table 8 gives the sized SKY130 slice (`bedcol size configs/sky130.toml`). The pl
 | auto-zero switch | transmission gate, lvt | 2/0.35 | 3 per type |
 | bias switch | transmission gate, lvt | 1/0.5 | 3 per type |
 | x switch | pfet_01v8_lvt | 2/0.35 | 1 |
-| reset and phi2 switches | lvt, phi2 a transmission gate | 0.84/0.35 | 3 (per type) |
+| reset switch | pfet_01v8_lvt | 0.84/0.35 | 3 |
+| phi2 switch | transmission gate, lvt | 0.84/0.35 | 3 per type |
 | column sink | nfet_01v8_lvt | 0.42/4 | 8 |
 | capacitors | cap_mim_m3_1 units of 8 x 3 um | Cf 2, Cs 4, Ccn 3, Ccp 3 | |
 
-SG13G2 meets no design with the margins either: the kept cascode design predicts settling of 504 ns at ss_hot and an area of 2810 um2, with the SKY130 wiring allowances until its slice is drawn (`signoff/pending`, bedcol:sizing:sg13g2).
+SG13G2 meets no design with the margins either. The kept cascode design predicts settling of 501 ns at ss_hot and an area of 2805 um2, with the SKY130 wiring allowances until its slice is drawn (`signoff/pending`, bedcol:sizing:sg13g2).
 
 ### 7.4 Predicted against measured
 
-`bedcol compare` runs in CI after sign-off and fails when a ratio of predicted to measured lies outside 0.7 to 1.4. On the sized slice (`make signoff`, then `bedcol compare configs/sky130.toml`, in this change) all 51 measured row cases lay inside, the worst at 0.75 (settling_dark at ff_cold, where the dark output ends about 25 mV above vref and the prediction's travel stops at vref). Table 9 gives the worst case of each step row.
+`bedcol compare` runs in CI after sign-off and fails when a ratio of predicted to measured lies outside 0.7 to 1.4. On the sized slice (`make signoff`, then `bedcol compare configs/sky130.toml`, in this change) all 54 measured row cases lay inside. The worst was 0.75 (settling_dark at ff_cold), where the dark output ends about 25 mV above vref and the prediction's travel stops at vref. Table 9 gives the worst case of each step row, and the largest sample of each mismatch row.
 
 | Row | Where | Predicted | Measured | Ratio |
 |-----|-------|-----------|----------|-------|
@@ -211,13 +212,22 @@ SG13G2 meets no design with the margins either: the kept cascode design predicts
 | supply_current | ss_hot | 2.585 uA | 2.647 uA | 0.98 |
 | settling_ff_hot | ff_cold, 85 C, 1.32 V | 448.4 ns | 465.2 ns | 0.96 |
 | supply_current_ff_hot | ff_cold, 85 C, 1.32 V | 2.698 uA | 2.753 uA | 0.98 |
-| supply_current_mismatch | tt, 20 samples | 2.607 uA (mean) | 2.758 uA (greatest) | |
+| settling_mismatch_ff_hot | ff_cold, 85 C, 1.32 V, 20 samples | 448.4 ns (mean) | 473.4 ns (mean), 498.7 ns (greatest) | 0.95 |
+| supply_current_mismatch_ff_hot | ff_cold, 85 C, 1.32 V, 20 samples | 2.698 uA (mean) | 2.753 uA (mean), 2.879 uA (greatest) | 0.98 |
+| gain_error_mismatch_ff_hot | ff_cold, 85 C, 1.32 V, 20 samples | 1.989 % (mean) | 2.238 % (mean), 3.185 % (greatest) | 0.89 |
+| supply_current_mismatch | tt, 20 samples | 2.607 uA (mean) | 2.607 uA (mean), 2.758 uA (greatest) | 1.00 |
 | area | col_slice | 1535 um2 | 1394 um2 | 1.10 |
 
-The sizing also predicts the gain error with the inverter NMOS at half its length: at most 1.93 % on SKY130 (2.09 % at the full length, where the cascodes keep the loop gain) and 3.94 % on SG13G2, both under the 5 % of the gain error row. The inverter_l_halved fault would not be caught, so both stand in `signoff/pending` as predicted misses until the fault entries measure them.
+The sizing also predicts the gain error with the inverter NMOS at half its length. It is at most 1.93 % on SKY130 (2.09 % at the full length, where the cascodes keep the loop gain) and 3.65 % on SG13G2, both under the 5 % of the gain error row. The inverter_l_halved fault would not be caught, so both stand in `signoff/pending` as predicted misses until the fault entries measure them.
 
 ### 7.5 Findings on the sized slice
 
-The first sized slices failed cases that the equations did not yet hold, and each led to a term of the sizing (`doc/design_review.rst`, Section 5). The last was found between the corners: at ff, 85 C, 1.32 V the dark period settled in 648.7 ns with passives low and 507.0 ns with passives high (`make crossings` on the first sized slice, with a 12-unit inverter, 9 sink units and the bias switch at 0.35 um, before this mend). The PMOS half of the bias switch, lvt at 0.35 um, has its gate only about 0.3 V past its source when open, and leaked about 10 pA a finger from gp toward vbp, so the output drifted 0.55 mV/us over the 5 us hold that gives the settled value. The off-state tables, the hold drift in the settling prediction, its criterion and lengths up to 1 um for the hold switches moved the bias switch to 1/0.5 um, and the case settled in 465.2 ns with the output drifting 0.10 mV/us over the dark hold (`make signoff`). The sizing predicts 0.057 mV/us there, about half: it reads the off-state table at a fixed 15 mV across the bias switch, where the run held 17.7 mV, and the rest of the gap is not explained yet. The leak of one device at that bias agrees with a fresh ngspice operating point within 3 % (`tests/test_sizing.py`). The case is kept as the 1.32 V point of the rows gain_error_ff_hot, settling_ff_hot and supply_current_ff_hot. In the crossing study of the sized slice every case met every row (`doc/crossings.md`).
+The first sized slices failed cases that the equations did not yet hold, and each led to a term of the sizing (`doc/design_review.rst`, Section 5). Two were found between the corners at ff, 85 C, 1.32 V.
 
-The supply current of the clock edges was 0.12 uA over the sizing's estimate at ff, 85 C, 1.32 V, from crowbar current in the bench's phase buffers, so the allowance per phase line is 16 fF, read from that run; with it the supply current predictions lie within 2.5 % of the measured ones, and the sizing chose 8 column-sink units in place of 9.
+On the first sized slice (12 inverter units, 9 sink units, the bias switch at 0.35 um) the dark period settled in 648.7 ns there with passives low and 507.0 ns with passives high (`make crossings` before this change). The PMOS half of the bias switch, lvt at 0.35 um, has its gate only about 0.3 V past its source when open. It leaked about 10 pA a finger from gp toward vbp, and the output drifted 0.55 mV/us over the 5 us hold that gives the settled value. The off-state tables, the hold drift in the settling prediction, its criterion and lengths up to 1 um for the hold switches moved the bias switch to 1/0.5 um. The case now settles in 465.2 ns, with the output drifting 0.10 mV/us over the dark hold (`make signoff`). The sizing predicts 0.057 mV/us there, about half. It reads the off-state table at a fixed 15 mV across the bias switch, where the run held 17.7 mV, and the rest of the gap is not explained yet. The leak of one device at that bias agrees with a fresh ngspice operating point within 3 % (`tests/test_sizing.py`).
+
+Mismatch at the same case fails with a seed that CI does not use. With seed 404, one of 20 samples settled in 505.0 ns and one printed 6.22 % gain error (`signoff sim signoff/colamp_sky130.toml step --corner ff_cold --at temp=85 --at vdd=1.32 --samples 20 --seed 404`). In the sample of greatest gain error the full-scale period ended about 10 mV above its long repeat, so the error is at the end of phi2 and not in the settled value, and the cause is not found yet. Rows of settling, supply current and gain error over signoff's 20 fixed-seed samples at that case now stand beside those at tt, and they are met with 498.7 ns, 2.879 uA and 3.185 % at most. The seed 404 cases stand in `signoff/pending` as listed misses. A design with 14 inverter units and 7 sink units met them (484.7 ns, but 5.085 % gain error in one sample), and it breaks the 8:1 mirror floor, so it is not kept.
+
+The supply current of the clock edges was 0.12 uA over the sizing's estimate at ff, 85 C, 1.32 V, from crowbar current in the bench's phase buffers. The allowance per phase line is therefore 16 fF, read from that run, and with it the supply current predictions lie within 3 % of the measured ones.
+
+The nominal cases at 1.08 and 1.32 V are kept as the rows gain_error_ff_hot, settling_ff_hot and supply_current_ff_hot. In the crossing study of the sized slice every case met every row, the worst settling 465.2 ns and the greatest supply current 2.767 uA, both at 85 C and 1.32 V (`doc/crossings.md`).
