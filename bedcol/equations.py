@@ -144,6 +144,17 @@ def az_gap_error(gate_dip, tau_x, az_end, phi1_end):
 # Charge network of the slice in phi2
 # ------------------------------------------------------------------
 
+def _phi2_matrix(network, gm_n, gm_p, rout):
+    """Charge balance at x and both gates, and the output's current balance."""
+    n = network
+    return np.array([
+        [n["cs"] + n["cf"] + n["cpx"] + n["ccn"] + n["ccp"], -n["ccn"], -n["ccp"], -n["cf"]],
+        [-n["ccn"], n["ccn"] + n["cgn"] + n["cnp"] + n["cno"] + n["ccoln"], -n["cnp"], -n["cno"]],
+        [-n["ccp"], -n["cnp"], n["ccp"] + n["cgp"] + n["cnp"] + n["cpo"] + n["ccolp"], -n["cpo"]],
+        [0.0, gm_n, gm_p, 1 / rout],
+    ])
+
+
 def transfer(network, gm_n, gm_p, rout):
     """Static closed-loop gain from the column to the output, with the gates, not x,
     as the virtual ground.
@@ -151,14 +162,8 @@ def transfer(network, gm_n, gm_p, rout):
     network holds the capacitances in farads: cs, cf, cpx (x to ground), ccn, ccp,
     cgn and cgp (gates to ground), cnp (gate to gate), cno and cpo (gates to out),
     ccoln and ccolp (column to gates)."""
-    n = network
-    matrix = np.array([
-        [n["cs"] + n["cf"] + n["cpx"] + n["ccn"] + n["ccp"], -n["ccn"], -n["ccp"], -n["cf"]],
-        [-n["ccn"], n["ccn"] + n["cgn"] + n["cnp"] + n["cno"] + n["ccoln"], -n["cnp"], -n["cno"]],
-        [-n["ccp"], -n["cnp"], n["ccp"] + n["cgp"] + n["cnp"] + n["cpo"] + n["ccolp"], -n["cpo"]],
-        [0.0, gm_n, gm_p, 1 / rout],
-    ])
-    drive = np.array([n["cs"], n["ccoln"], n["ccolp"], 0.0])
+    matrix = _phi2_matrix(network, gm_n, gm_p, rout)
+    drive = np.array([network["cs"], network["ccoln"], network["ccolp"], 0.0])
     x, gate_n, gate_p, out = np.linalg.solve(matrix, drive)
     return -out
 
@@ -167,13 +172,7 @@ def leak_drift(network, gm_n, gm_p, rout, i_gn=0.0, i_gp=0.0):
     """Output slope (V/s) in the hold of phi2 when currents i_gn and i_gp (A) leak
     onto the floating gates, with the column held. The charge network of transfer()
     takes the leaked charge in place of the column's."""
-    n = network
-    matrix = np.array([
-        [n["cs"] + n["cf"] + n["cpx"] + n["ccn"] + n["ccp"], -n["ccn"], -n["ccp"], -n["cf"]],
-        [-n["ccn"], n["ccn"] + n["cgn"] + n["cnp"] + n["cno"] + n["ccoln"], -n["cnp"], -n["cno"]],
-        [-n["ccp"], -n["cnp"], n["ccp"] + n["cgp"] + n["cnp"] + n["cpo"] + n["ccolp"], -n["cpo"]],
-        [0.0, gm_n, gm_p, 1 / rout],
-    ])
+    matrix = _phi2_matrix(network, gm_n, gm_p, rout)
     x, gate_n, gate_p, out = np.linalg.solve(matrix, np.array([0.0, i_gn, i_gp, 0.0]))
     return float(out)
 

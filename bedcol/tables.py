@@ -388,6 +388,40 @@ class Table:
         return self.lookup(name, length, vds, vsb, vgs=vgs)
 
 
+def _rows(path, lines, body, columns):
+    """The numbers of a table's body, after its column line."""
+    rows = []
+    for number, line in enumerate(body[1:], len(lines) - len(body) + 2):
+        fields = line.split("\t")
+        if len(fields) != len(columns):
+            raise BedcolError(f"{path}:{number}: {len(fields)} columns, expected {len(columns)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BedcolError(f"{path}:{number}: unparsed line: {line}") from None
+    return rows
+
+
+def _grid(path, rows):
+    """The rows sorted onto the grid of their first four columns, which they must fill."""
+    if not rows:
+        raise BedcolError(f"{path}: no rows")
+    array = np.array(rows)
+    if not np.isfinite(array).all():
+        raise BedcolError(f"{path}: a value is not a finite number")
+    axes = [np.unique(array[:, column]) for column in range(4)]
+    shape = tuple(len(axis) for axis in axes)
+    if len(array) != math.prod(shape):
+        raise BedcolError(f"{path}: {len(array)} rows do not fill the grid of {' x '.join(map(str, shape))} points")
+    order = np.lexsort((array[:, 3], array[:, 2], array[:, 1], array[:, 0]))
+    array = array[order]
+    for column, axis in enumerate(axes):
+        expected = np.broadcast_to(axis.reshape([-1 if index == column else 1 for index in range(4)]), shape)
+        if not np.allclose(array[:, column].reshape(shape), expected):
+            raise BedcolError(f"{path}: rows do not fill the grid (a point is repeated or missing)")
+    return array, axes, shape
+
+
 def read_table(path):
     path = Path(path)
     if not path.is_file():
@@ -407,30 +441,8 @@ def read_table(path):
         raise BedcolError(f"{path}: garbled title line: {header[0]}") from None
     if not body or body[0].split("\t") != COLUMNS:
         raise BedcolError(f"{path}: the column line must be {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(body[1:], len(lines) - len(body) + 2):
-        fields = line.split("\t")
-        if len(fields) != len(COLUMNS):
-            raise BedcolError(f"{path}:{number}: {len(fields)} columns, expected {len(COLUMNS)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BedcolError(f"{path}:{number}: unparsed line: {line}") from None
-    if not rows:
-        raise BedcolError(f"{path}: no rows")
-    array = np.array(rows)
-    if not np.isfinite(array).all():
-        raise BedcolError(f"{path}: a value is not a finite number")
-    axes = [np.unique(array[:, column]) for column in range(4)]
-    shape = tuple(len(axis) for axis in axes)
-    if len(array) != math.prod(shape):
-        raise BedcolError(f"{path}: {len(array)} rows do not fill the grid of {' x '.join(map(str, shape))} points")
-    order = np.lexsort((array[:, 3], array[:, 2], array[:, 1], array[:, 0]))
-    array = array[order]
-    for column, axis in enumerate(axes):
-        expected = np.broadcast_to(axis.reshape([-1 if index == column else 1 for index in range(4)]), shape)
-        if not np.allclose(array[:, column].reshape(shape), expected):
-            raise BedcolError(f"{path}: rows do not fill the grid (a point is repeated or missing)")
+    rows = _rows(path, lines, body, COLUMNS)
+    array, axes, shape = _grid(path, rows)
     data = {name: array[:, column].reshape(shape) for column, name in enumerate(COLUMNS) if column >= 4}
     return Table(path, kit, spice, process, temp, *axes, data)
 
@@ -474,30 +486,8 @@ def read_off_table(path):
         raise BedcolError(f"{path}: not a bedcol off-state table (no generator header)")
     if not body or body[0].split("\t") != OFF_COLUMNS:
         raise BedcolError(f"{path}: the column line must be {' '.join(OFF_COLUMNS)}")
-    rows = []
-    for number, line in enumerate(body[1:], len(lines) - len(body) + 2):
-        fields = line.split("\t")
-        if len(fields) != len(OFF_COLUMNS):
-            raise BedcolError(f"{path}:{number}: {len(fields)} columns, expected {len(OFF_COLUMNS)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BedcolError(f"{path}:{number}: unparsed line: {line}") from None
-    if not rows:
-        raise BedcolError(f"{path}: no rows")
-    array = np.array(rows)
-    if not np.isfinite(array).all():
-        raise BedcolError(f"{path}: a value is not a finite number")
-    axes = [np.unique(array[:, column]) for column in range(4)]
-    shape = tuple(len(axis) for axis in axes)
-    if len(array) != math.prod(shape):
-        raise BedcolError(f"{path}: {len(array)} rows do not fill the grid of {' x '.join(map(str, shape))} points")
-    order = np.lexsort((array[:, 3], array[:, 2], array[:, 1], array[:, 0]))
-    array = array[order]
-    for column, axis in enumerate(axes):
-        expected = np.broadcast_to(axis.reshape([-1 if index == column else 1 for index in range(4)]), shape)
-        if not np.allclose(array[:, column].reshape(shape), expected):
-            raise BedcolError(f"{path}: rows do not fill the grid (a point is repeated or missing)")
+    rows = _rows(path, lines, body, OFF_COLUMNS)
+    array, axes, shape = _grid(path, rows)
     return OffTable(path, *axes, array[:, 4].reshape(shape))
 
 
