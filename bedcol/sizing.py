@@ -28,8 +28,8 @@ INPUT_VDS  = 0.2          # |VDS| the bench cascode bias leaves each input devic
 BRANCHES   = 2.5          # bench reference branches in units of ibias: vbn, vbp, two quarter-current cascode branches
 PHASE_LINES = 8
 HOLD       = 5e-6         # the long phi2 of the step bench, whose end is the settled value
-# |VDS| across the open bias switch in phi2: gp follows x, which stands 12.8 mV
-# above vref in phi2 (extracted sized slice, ff, 85 C, 1.32 V, signoff sim).
+# |VDS| across the open bias switch in phi2: gp follows x, which stood 12.8 to
+# 17.7 mV above vref in phi2 on the extracted sized slices at ff, 85 C, 1.32 V.
 BIAS_HOLD_VDS = 0.015
 
 DEFAULT_MARGINS = {"settling": 0.10, "gain_error": 0.2, "supply_current": 0.1, "noise": 0.15, "offset": 0.2,
