@@ -162,6 +162,12 @@ def measure(prediction, values):
     corner = re.escape(prediction.where.removesuffix(" samples"))
     samples = [value for where, value in found.items() if re.fullmatch(rf"{corner} sample \d+", where)]
     if prediction.statistic == "sigma":
+        # a row with statistic sigma leaves only its sigma in values.csv
+        summary = [(where, value) for where, value in found.items()
+                   if re.fullmatch(rf"{corner}, sigma of \d+ samples", where)]
+        if not samples and len(summary) == 1:
+            where, value = summary[0]
+            return value, where.split(", ", 1)[1].removesuffix(" samples")
         return (statistics.stdev(samples) if len(samples) > 1 else None), f"sigma of {len(samples)}"
     return (statistics.fmean(samples) if samples else None), f"mean of {len(samples)}"
 

@@ -42,6 +42,7 @@ class Config:
     sizes: dict
     bias: dict
     margins: dict = field(default_factory=dict)
+    inverter_units: int = 0      # reference units of the inverter PMOS that the sizing must keep, 0 for its own choice
 
     @property
     def kit_name(self):
@@ -98,6 +99,13 @@ def load(path, root=".", need_design=True):
         if not 0 <= value < 1:
             raise BedcolError(f"{where} [margins]: '{key}' must lie from 0 up to 1, not {value!r}")
 
+    inverter_units = 0
+    if "inverter_units" in slice_table:
+        inverter_units = _number(slice_table, "inverter_units", f"{where} [slice]")
+        if sizing != "sized" or int(inverter_units) != inverter_units:
+            raise BedcolError(f"{where} [slice]: 'inverter_units' must be a whole number, and only with sizing = \"sized\"")
+        inverter_units = int(inverter_units)
+
     if sizing == "fixed":
         topology, units, sizes = _slice(slice_table, data.get("sizes"), kit, where)
     else:
@@ -121,7 +129,7 @@ def load(path, root=".", need_design=True):
     for key in ("vref", "ibias_ua"):
         _number(bias, key, f"{where} [bias]")
 
-    return Config(path.stem, path, kit, columns, pitch, topology, sizing, units, sizes, bias, margins)
+    return Config(path.stem, path, kit, columns, pitch, topology, sizing, units, sizes, bias, margins, inverter_units)
 
 
 def _slice(slice_table, size_table, kit, where):

@@ -610,6 +610,7 @@ class Run:
     temp: float
     vdd: float
     seed: int
+    overrides: dict = field(default_factory=dict)   # deck parameters that signoff sets
 
     @classmethod
     def from_environment(cls):
@@ -617,9 +618,33 @@ class Run:
                    if not os.environ.get(name)]
         if missing:
             raise NoiseError(f"{', '.join(missing)} not set; the noise bench runs under signoff")
+        overrides = {key[len("SIGNOFF_"):].lower(): value for key, value in os.environ.items()
+                     if key.startswith("SIGNOFF_")}
         return cls(Path(os.environ["SIGNOFF_DIR"]), [f".include {os.environ['SIGNOFF_HEADER']}"],
                    Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_TEMP"]),
-                   float(os.environ["SIGNOFF_VDD"]), int(os.environ.get("SIGNOFF_SEED") or 1))
+                   float(os.environ["SIGNOFF_VDD"]), int(os.environ.get("SIGNOFF_SEED") or 1), overrides)
+
+
+def set_params(text, overrides):
+    """The deck with each '.param NAME = VALUE' that signoff sets given its
+    value. The deck's own line comes after the models' header, so left alone
+    it would win over the corner's supply."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"(\.param\s+)(\w+)(\s*=\s*)(\S+)(.*)$", line, re.IGNORECASE)
+        if match and match.group(2).lower() in overrides:
+            value = overrides[match.group(2).lower()]
+            try:
+                float(value)
+            except ValueError:
+                raise NoiseError(f"parameter {match.group(2)} = '{value}' is not a number") from None
+            line = f"{match.group(1)}{match.group(2)}{match.group(3)}{value}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(run):
+    return set_params(DECK.read_text(), run.overrides)
 
 
 def ngspice(folder, deck_name):
@@ -830,7 +855,7 @@ def run_bench(run, sources, netlist, terms=None, template=None):
     chosen = [source for source in sources if terms is None or source.term in terms]
     if terms and not chosen:
         raise NoiseError(f"no source for {', '.join(terms)}")
-    template = template or DECK.read_text()
+    template = template or deck_text(run)
     periods = deck_periods(template)
     (run.folder / "slice_noisy.spice").write_text(insert_series(netlist, chosen, "col_slice", periods, run.seed))
     bias = [source.line(periods, run.seed) for source in chosen if not source.inside]
@@ -941,7 +966,7 @@ def term_figures(term, samples, predicted_uv):
 def _prepare(run):
     text = run.netlist.read_text(errors="replace")
     netlist = classify(read_netlist(text, "col_slice"))
-    params = read_params(DECK.read_text())
+    params = read_params(deck_text(run))
     sources, _values = size_sources(run, netlist, params)
     return netlist, sources
 
@@ -978,7 +1003,7 @@ def main(argv=None):
 
 
 def _vref(run):
-    for line in read_params(DECK.read_text()):
+    for line in read_params(deck_text(run)):
         match = re.search(r"vref_v\s*=\s*([\d.]+)", line)
         if match:
             return float(match.group(1))

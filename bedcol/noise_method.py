@@ -215,7 +215,7 @@ def held_figures(folder, chosen, skip=HELD_SKIP, span=HELD_SPAN):
 def run(run, openings=OPENINGS):
     text = run.netlist.read_text(errors="replace")
     netlist = noise.classify(noise.read_netlist(text, "col_slice"))
-    params = noise.read_params(noise.DECK.read_text())
+    params = noise.read_params(noise.deck_text(run))
     sources, values = noise.size_sources(run, netlist, params)
     levels = {net: values[f"phi1 v({noise._top(net)})"] for net in ("vref", "out", "vbp")
               if f"phi1 v({noise._top(net)})" in values}

@@ -8,6 +8,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from bedcol import BedcolError, equations as eq, spec as spec_file, tables
 
 # ------------------------------------------------------------------
@@ -31,6 +33,11 @@ HOLD       = 5e-6         # the long phi2 of the step bench, whose end is the se
 # |VDS| across the open bias switch in phi2: gp follows x, which stood 12.8 to
 # 17.7 mV above vref in phi2 on the extracted sized slices at ff, 85 C, 1.32 V.
 BIAS_HOLD_VDS = 0.015
+RIPPLE_HZ  = 1e3
+# The switches that open onto a floating node, and how far that node follows vdd.
+# gp is charged to vbp, which the bias edge holds a PMOS VSG below vdd.
+SUPPLY_SWITCHES = (("sw_x", "x"), ("sw_az_n", "gn"), ("sw_az_p", "gn"), ("sw_bp_n", "gp"), ("sw_bp_p", "gp"))
+NODE_TRACK = {"x": 0.0, "gn": 0.0, "gp": 1.0}
 
 DEFAULT_MARGINS = {"settling": 0.10, "gain_error": 0.2, "supply_current": 0.1, "noise": 0.15, "offset": 0.2,
                    "width": 0.0, "area": 0.05}
@@ -115,6 +122,32 @@ def _switch_resistance(table, kit, device, size, vgs, vsb):
     vgs = min(vgs, grid["vgs_max"])
     gds = table.value("gds_w", size["l"], grid["vds"][0], vgs, _clamp(vsb, grid["vsb"])) * _width(size)
     return 1 / gds if gds > 0 else math.inf
+
+
+def _body(table, kit, device, length, vsb):
+    """d|Vt|/dVSB at vsb, from the table's threshold 0.1 V either side."""
+    grid = tables.grid(kit, device)
+    span = 0.1
+    middle = min(max(vsb, grid["vsb"][0] + span), grid["vsb"][-1] - span)
+    vgs = min(grid["vgs_max"], 1.0)
+    vth = [abs(table.value("vth", length, grid["vds"][0], vgs, middle + sign * span)) for sign in (-1, 1)]
+    return (vth[1] - vth[0]) / (2 * span)
+
+
+def supply_charge(kind, channel, overlap, body, track):
+    """Charge per volt of vdd that a switch leaves on its floating node as it opens.
+    Half the channel charge goes to the node. The gate swings between vss and vdd,
+    and only the swing after the channel has gone couples through the overlap. The
+    node follows vdd by track (0 or 1), and body is d|Vt|/dVSB."""
+    if kind == "nmos":
+        return -0.5 * channel * (1 - track * (1 + body)) - overlap * track * (1 + body)
+    return 0.5 * channel * (track - body * (1 - track)) + overlap * (1 - track) * (1 + body)
+
+
+def charge_to_output(network, gm_n, gm_p, rout, q_x=0.0, q_gn=0.0, q_gp=0.0):
+    """Settled output change in phi2 for charges left on x and the gates as phi1 ends."""
+    matrix = eq._phi2_matrix(network, gm_n, gm_p, rout)
+    return float(np.linalg.solve(matrix, np.array([q_x, q_gn, q_gp, 0.0]))[3])
 
 
 def _leak(look, kit, case, size, vgs_off, vsb, vds):
@@ -296,6 +329,27 @@ def operating_point(design, case, kit, look, bias):
     }
     point["switch_phase"] = {"x": PHI1, "az": AZ, "bp": PHI1, "rst": PHI1, "f2": PHI2}
 
+    # switch charge against vdd
+    levels = {"x": vref, "gn": v_az, "gp": vbp}
+    point["supply_charge_fc"], point["supply_out_per_vdd"] = {}, {}
+    for role, node in SUPPLY_SWITCHES:
+        size = sizes[role]
+        model = size["model"]
+        kind = kit["devices"][model]["kind"]
+        table = look(model, process, temp)
+        grid = tables.grid(kit, model)
+        level = levels[node]
+        vgs_on, vsb = (vdd - level, level) if kind == "nmos" else (level, vdd - level)
+        vsb = _clamp(vsb, grid["vsb"])
+        vgs_on = min(vgs_on, grid["vgs_max"])
+        on = table.value("cgg_w", size["l"], grid["vds"][0], vgs_on, vsb) * _width(size)
+        overlap = table.value("cgd_w", size["l"], grid["vds"][0], 0.0, vsb) * _width(size)
+        body = _body(table, kit, model, size["l"], vsb)
+        charge = supply_charge(kind, on - 2 * overlap, overlap, body, NODE_TRACK[node])
+        point["supply_charge_fc"][role] = charge * 1e15
+        point["supply_out_per_vdd"][role] = charge_to_output(network, n["gm"], p["gm"], rout, **{f"q_{node}": charge})
+    point["out_per_vdd"] = sum(point["supply_out_per_vdd"].values())
+
     # charge drawn from vdd
     gates = 0.0
     for role in ("sw_x", "sw_az_n", "sw_az_p", "sw_bp_n", "sw_bp_p", "sw_rst", "sw_f2_n", "sw_f2_p"):
@@ -367,16 +421,23 @@ def _noise_uv(point, kit):
     g_m = point["gm_n"] + point["gm_p"]
     share_n, share_p = point["gm_n"] / g_m, point["gm_p"] / g_m
     eps = (point["eps_n"] * point["gm_n"] + point["eps_p"] * point["gm_p"]) / g_m
-    # The auto-zero switch opens first, so x's switch samples onto Ccn in series with
-    # the floating NMOS gate.
-    gate = point["c_gn"] - network["ccn"]
-    sampled = cx - network["ccn"] + network["ccn"] * gate / (network["ccn"] + gate)
+    # The auto-zero switch's noise divides between gn and out, which it joins
+    # while the loop is far slower than the switch, so gn keeps the out share.
+    out = LOAD + kit["sizing"]["wiring"]["out_ground"] * 1e-15
+    # gn keeps x's level at the auto-zero opening, so only the change of x's
+    # noise over the gap before the x switch opens reaches the output.
+    gap = 2 * (1 - math.exp(-(PHI1 - AZ) / point["switch_tau"]["x"]))
+    # In auto-zero the inverter's own noise is sampled onto gn through the
+    # loop that the NMOS closes, over gn and out together.
+    loop = (point["eps_n"] * point["gm_n"] + point["eps_p"] * point["gm_p"]) / point["gm_n"]
+    auto_zero = eq.ktc_rms(out + point["c_gn"], temp) * math.sqrt(loop) * share_n * cx / cs
+    transfer = math.sqrt(eq.sampled_thermal(g_m, eps, temp, point["beta"], point["load_eff"])) / GAIN
     terms = {
-        "x_switch": eq.ktc_rms(sampled, temp) * sampled / cs,
-        "az_switch": eq.ktc_rms(point["c_gn"], temp) * share_n * cx / cs,
+        "x_switch": eq.ktc_rms(cx, temp) * math.sqrt(gap) * share_n * cx / cs,
+        "az_switch": eq.ktc_rms(point["c_gn"], temp) * math.sqrt(out / (out + point["c_gn"])) * share_n * cx / cs,
         "vbp_switch": eq.ktc_rms(point["c_gp"], temp) * share_p * cx / cs,
         "rst_switch": eq.ktc_rms(network["cf"], temp) / GAIN,
-        "inverter": math.sqrt(eq.sampled_thermal(g_m, eps, temp, point["beta"], point["load_eff"])) / GAIN,
+        "inverter": math.hypot(auto_zero, transfer),
     }
     # The sink's current noise reaches the column through the follower, sampled
     # twice and uncorrelated between the two samples.
@@ -413,12 +474,19 @@ def _offset_mv(point, kit, design):
     return total * 1e3, {key: value * 1e3 for key, value in terms.items()}
 
 
-def _psrr_db(point, bias):
-    """A supply change between the end of auto-zero and the output read, at 1 kHz,
-    moves the inverter's trip point by the PMOS share of gm."""
+def _psrr_terms(point):
+    """Input-referred change per volt of supply at the ripple frequency. The switch
+    charge follows the supply level and is not cancelled by the auto-zero. The
+    supply's change between the end of auto-zero and the output read moves the
+    inverter's trip point by the PMOS share of gm, in quadrature with it."""
     share = point["gm_p"] / (point["gm_n"] + point["gm_p"])
-    change = 2 * math.pi * 1e3 * READ_SPAN * share
-    return -20 * math.log10(change)
+    return {"switch_charge": abs(point["out_per_vdd"]) / GAIN,
+            "trip_point": 2 * math.pi * RIPPLE_HZ * READ_SPAN * share}
+
+
+def _psrr_db(point, bias):
+    terms = _psrr_terms(point)
+    return -20 * math.log10(math.hypot(terms["switch_charge"], terms["trip_point"]))
 
 
 def _area_um2(design, kit, pitch):
@@ -498,6 +566,7 @@ def figures(design, point, kit, bias, pitch):
     inputs = {
         "gain_static_pct": static, "gain_end_pct": end, "gain_switch_pct": switch, "az_tracking_mv": tracking * 1e3, "noise_terms_uv": noise_terms,
         "offset_terms_mv": offset_terms,
+        "psrr_terms": _psrr_terms(point), "psrr_out_per_vdd": dict(point["supply_out_per_vdd"]),
         "idd_terms_ua": {key: point[key] for key in ("inverter_ua", "column_ua", "bias_ua", "gate_charge_ua",
                                                      "output_charge_ua")},
     }
@@ -739,18 +808,28 @@ def search(context, topology, log):
     # currents, smallest total first
     # The bias edge's reference branches must draw at most an eighth of what they bias.
     least = sizing.get("mirror_ratio_min", 8)
-    options = sorted(((p, n) for p in range(least, 21) for n in range(least, 13)),
+    pinned = context.get("inverter_units")
+    inverter = [pinned] if pinned else range(least, 21)
+    if pinned:
+        log(f"{topology}: inverter held at {pinned} units by the configuration")
+    options = sorted(((p, n) for p in inverter for n in range(least, 13)),
                      key=lambda pair: (pair[0] + pair[1], pair[0]))
-    best = None
+    # Without a design that keeps every margin, one that meets every limit
+    # comes first, so that a margin missed in many cases never outweighs a
+    # limit missed in one.
+    bare = dict(context, margins={})
+    best, best_key = None, None
     for p, n in options:
         trial = _with(_with(design, "inv_p", fingers=p), "src_col", fingers=n)
         result = evaluate(trial, context, cases)
         if result.passed:
             log(f"{topology}: inverter {p} units, column sink {n} units of ibias")
             return result, met
-        if best is None or shortfall(result) < shortfall(best):
-            best = result
-    log(f"{topology}: no current meets every row; kept the design with fewest failures")
+        key = (len(evaluate(trial, bare, cases).failures), *shortfall(result))
+        if best is None or key < best_key:
+            best, best_key = result, key
+    log(f"{topology}: no current meets every row; kept the design with fewest failures, "
+        f"{best_key[0]} of them past the limits themselves")
     return best, False
 
 
@@ -760,7 +839,12 @@ def search(context, topology, log):
 
 NO_PREDICTION = {
     "dark_drift": "the pixel bench's linear photodiode capacitor has no leakage in the equations",
+    "zdomain_error": "a check of the integrator's samples against the finite-gain form, not a figure of the design",
 }
+for _case in ("x", "az", "vbp", "rst", "held"):
+    NO_PREDICTION[f"noise_method_{_case}"] = "a check of the noise sources against kT/C or .noise, not a figure of the design"
+for _term in ("x", "az", "vbp", "rst", "inverter", "column", "rst_ss_hot"):
+    NO_PREDICTION[f"noise_term_{_term}"] = "a noise term measured over the sizing's own term, so it is the comparison itself"
 
 
 def _where(spec, row, case, slice_name):
@@ -796,7 +880,7 @@ def record(config, root=".", log=print):
     spec = spec_file.load(config.kit_name, root)
     margins = dict(DEFAULT_MARGINS, **config.margins)
     context = {"kit": kit, "spec": spec, "look": Tables(config.kit_name, root), "bias": config.bias,
-               "pitch": config.pitch_um, "margins": margins}
+               "pitch": config.pitch_um, "margins": margins, "inverter_units": config.inverter_units}
     results, logs, met = {}, {}, {}
     for topology in ("plain", "cascode"):
         lines = []
@@ -846,6 +930,7 @@ def record(config, root=".", log=print):
         values["switch_ohm"] = point["switch_ohm"]
         values["switch_tau_ns"] = {key: value * 1e9 for key, value in point["switch_tau"].items()}
         values["leak_pa"] = point["leak_pa"]
+        values["supply_charge_fc"] = point["supply_charge_fc"]
         values.update(full.inputs[case.name])
         cases[case.name] = _plain(values)
 

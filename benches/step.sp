@@ -144,6 +144,12 @@ Xdut col out vref vbp vbn vcp vcn phi1 phi1_b phi1e phi1e_b phi2 phi2_b rst rst_
 * Run
 * ------------------------------------------------------------------
 
+* reltol is 1e-6 because the floating gates and x keep the Newton error
+* of every switch edge as charge. At the default, one of 20 mismatch
+* samples at ff, 85 C, 1.32 V (seed 404) printed 5.87 % gain error at
+* the end of phi2, and 1.90 % at 1e-6.
+.options reltol=1e-6
+
 .control
 set wr_singlescale
 set wr_vecnames

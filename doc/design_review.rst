@@ -30,7 +30,7 @@ The design review of the plan, held before any design work, found the faults bel
      - A sigma taken over offset magnitudes reads 0.6 of the true sigma, so most 40-sample draws of a 4.5 mV design pass.
      - serious
      - vos_mv and the column offsets keep their sign.
-     - Offset bench and its post test, issue 4.
+     - Offset bench (``benches/offset.sp``) over signoff's 40 samples at tt, row offset with statistic sigma; ``tests/test_offset_bench.py`` keeps both signs, and one sample's figure is held against its wave file read by hand.
    * - R3
      - A 3T pixel on the 1.2 V supply leaves the SKY130 column at 0.02 to 0.12 V with the current source in triode.
      - serious
@@ -40,12 +40,12 @@ The design review of the plan, held before any design work, found the faults bel
      - The trnoise sources left out the kT/C of the switches that conduct in phi1, so the bench read about 100 uV against a hand estimate of about 370 uV.
      - serious
      - Every switch gets a source sized from its on-resistance in its conducting phase, and a sampled static case checks the method.
-     - Noise bench and both static noise cases, issue 4.
+     - Noise bench (``python -m bedcol.noise bench``) at every corner, with a source in series with every switch finger sized from its gds in its conducting phase (``doc/noise.md``); the sampled static case of the x, az, vbp and rst switches and the held case in ``python -m bedcol.noise_method`` at tt, rows noise_method_* between 0.85 and 1.15; ``tests/test_noise_method.py`` plants a factor of 2 in power in both cases, and the fault noise_power_doubled plants it in the sources.
    * - R5
      - A cascoded inverter may keep the gain error under 5 % with its L halved, so the fault would not be caught.
      - serious
      - The sizing predicts the halved-L gain error, and a fault that stays under 5 % is a listed miss. The design is not weakened.
-     - ``build/*/design.json`` holds the halved-L prediction for both kits (``bedcol size``): at most 1.93 % on SKY130 and 3.65 % on SG13G2, both under 5 %, so both stand in ``signoff/pending`` as predicted misses; fault entry, issue 4.
+     - Fault inverter_l_halved in ``signoff/colamp_sky130.toml``: the step bench in a patched copy measured 1.196, 1.293 and 1.254 % at tt, ss_hot and ff_cold against 1.250, 1.354 and 1.298 % clean, so it stands in ``signoff/pending`` as a listed miss; the SG13G2 entry waits for its slice, with a predicted 3.65 %.
    * - R6
      - The first gain-error formula printed 195.5 % for a correct stage and 4.5 % for a stage of the wrong sign.
      - serious
@@ -70,12 +70,12 @@ The design review of the plan, held before any design work, found the faults bel
      - With a loop gain of 21 the ideal z-domain form misses sample 16 by 72.5 mV against an 18.3 mV tolerance.
      - serious
      - Compare with the finite-gain form, with g and r from extracted capacitances and a separately measured gain.
-     - z-domain check with planted delay and sign errors, issue 4.
+     - z-domain check (``python -m bedcol.zdomain``, row zdomain_error) on the extracted slice at every corner, with g from the inverter gain of a separate zero-step run and r from the netlist's capacitors and the simulator's device capacitances (``doc/zdomain.md``); ``tests/test_zdomain.py`` plants a one-sample delay and a sign error, which fail.
    * - M1
      - A Cf patch in the sizing also doubles Cs and leaves the gain at 2.
      - minor
      - cf_doubled acts in the netlister after Cs is fixed.
-     - Fault entry cf_doubled, issue 4.
+     - Fault cf_doubled in ``signoff/colamp_sky130.toml``, a patch of the device list that both the netlist and the layout read; the step bench in a patched copy measured 50.1, 50.1 and 48.6 % gain error at tt, ss_hot and ff_cold.
    * - M2
      - A minimum transmission gate at 0.48 V measured 17 Mohm at ss, -40 C, 1.08 V.
      - minor
@@ -85,7 +85,7 @@ The design review of the plan, held before any design work, found the faults bel
      - With the auto-zero switch dropped, a measured gain near zero voids the offset figure.
      - minor
      - vos_mv divides by the nominal gain of 2.
-     - Offset bench, issue 4.
+     - Offset bench: vos_mv is -(out - vref)/2 (``tests/test_offset_bench.py``). With the auto-zero switch dropped, the output moved about 20 mV a period and the bench forms no figure from an output that moves more than 50 uV over the last period, so the fault az_switch_dropped fails spec:offset.
    * - M4
      - A slice shifted by more than the edge spacing fails LVS but may pass DRC, and nothing confirms the other arrays pass.
      - minor
@@ -115,7 +115,7 @@ The design review of the plan, held before any design work, found the faults bel
      - In integrator mode the lift-off switch builds about 1 mV per period on Cf.
      - minor
      - A per-sample offset from a zero-step run enters the z-domain form.
-     - z-domain check, issue 4.
+     - The z-domain check takes delta from its zero-step run (``doc/zdomain.md``, Section 2).
    * - M10
      - A 1:1 bias edge costs 1.3 uA in the single-slice bench.
      - minor
@@ -145,7 +145,7 @@ A second reading of the plan raised the cases below. Each was checked against th
      - The predicted-to-measured window of 0.7 to 1.4 cannot see a missing noise source, because the x switch term alone moves the total by a ratio of 1.19.
      - serious
      - At tt the noise bench runs once per noise source with only that source on, and each result is held to its own predicted term within 0.7 to 1.4. A zero result fails.
-     - Noise bench, issue 4; listed in ``signoff/pending`` until then.
+     - The noise_* benches of ``signoff/colamp_sky130.toml`` run the noise bench at tt with one term on, and the rows noise_term_* hold each result between 0.7 and 1.4 of the sizing's term; a term under 1 uV gives no ratio and fails (``tests/test_noise.py``). The first runs found the sizing's x switch term 2.5 times high, because gn samples x's noise 5 ns before the x switch opens, and its inverter term 1.8 times low, because the auto-zero loop samples the inverter's own noise onto gn; the sizing now models both (``doc/noise.md``, Section 4).
 
 3 Review of the First SKY130 Slice
 ==================================
@@ -264,5 +264,5 @@ The slice was resized by ``bedcol size configs/sky130.toml`` and signed off afte
    * - Z7
      - In 20 mismatch samples with seed 404 at ff, 85 C, 1.32 V, one sample of the sized slice settled in 505.0 ns and one printed 6.22 % gain error at the end of phi2, whose full-scale period ended about 10 mV above its long repeat.
      - serious
-     - Rows of mismatch at that case, which the sizing now holds; of two designs that miss as many row cases the sizing keeps the nearer one. A slice of 14 inverter and 7 sink units passed the settling case but breaks the 8:1 mirror floor, so none is mended yet and the cause of the 10 mV is not found.
-     - Rows settling_mismatch_ff_hot, supply_current_mismatch_ff_hot and gain_error_mismatch_ff_hot over signoff's 20 fixed-seed samples at ff_cold with 85 C and 1.32 V (at most 498.7 ns, 2.879 uA and 3.185 %, ``make signoff``); the seed 404 cases stand in ``signoff/pending`` as bedcol:miss:step_mismatch_ff_hot_seed404.
+     - Rows of mismatch at that case. The 10 mV was the Newton error that the floating gates keep at the default reltol, and the step, offset and PSRR benches now run at reltol 1e-6 (noise at 1e-5). With the signoff draws that a change of the bench's device order gave, the 13-unit slice settled in up to 532.4 ns, so ``configs/sky130.toml`` holds the inverter at 14 units.
+     - Rows settling_mismatch_ff_hot, supply_current_mismatch_ff_hot and gain_error_mismatch_ff_hot over signoff's 20 fixed-seed samples at ff_cold with 85 C and 1.32 V (at most 499.2 ns, 2.966 uA and 2.504 %, ``signoff run signoff/colamp_sky130.toml``); with seed 404 the present slice met them with 491.0 ns, 2.929 uA and 2.340 % (README, Section 7.5).

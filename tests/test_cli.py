@@ -2,6 +2,8 @@
 # test_cli.py  Refusals and outputs of the bedcol command
 # ==================================================================
 
+from pathlib import Path
+
 import pytest
 
 from bedcol import BedcolError, config as config_file, kits, netlist, slice as slice_devices
@@ -86,3 +88,22 @@ def test_netlist_written_to_build(tmp_path, monkeypatch, write_config):
     monkeypatch.chdir(tmp_path)
     assert main(["netlist", str(path)]) == 0
     assert (tmp_path / "build" / "sky130" / "col_slice.spice").is_file()
+
+
+@pytest.mark.parametrize("value, kept", [("14", 14), ("13.5", None), ("0", None), ('"many"', None)])
+def test_inverter_units_held_by_the_configuration(tmp_path, value, kept):
+    text = (Path("configs/sky130.toml")).read_text()
+    path = tmp_path / "held.toml"
+    path.write_text(text.replace("inverter_units = 14", f"inverter_units = {value}"))
+    if kept is None:
+        with pytest.raises(BedcolError, match="inverter_units"):
+            config_file.load(path, need_design=False)
+    else:
+        assert config_file.load(path, need_design=False).inverter_units == kept
+
+
+def test_inverter_units_only_with_the_sizing(tmp_path):
+    path = tmp_path / "fixed.toml"
+    path.write_text('kit = "sky130"\ncolumns = 1\npitch_um = 10.0\n[slice]\nsizing = "fixed"\ninverter_units = 14\n')
+    with pytest.raises(BedcolError, match="inverter_units"):
+        config_file.load(path, need_design=False)

@@ -25,7 +25,9 @@ def _run(tmp_path, predictions, values, items=None, no_prediction=None, pending=
     if items is None:
         items = [{"name": row, "status": "pass", "text": "measured"} for row in dict.fromkeys(row for row, _, _ in values)]
     (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"status": "pass", "items": items}}}))
-    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},ns,layout" for row, where, value in values]
+    # signoff quotes a where that holds a comma
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{chr(34) + where + chr(34) if ',' in where else where},{value},ns,layout"
+                                                for row, where, value in values]
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     (tmp_path / "pending").write_text(pending)
     out = io.StringIO()
@@ -177,3 +179,14 @@ def test_unmeasured_stretch_row_in_the_notes_is_not_measured(tmp_path):
     out = io.StringIO()
     assert compare.main(design_dir / "design.json", design_dir / "colamp_sky130", design_dir / "pending", out) == 0
     assert "not measured" in _line(out.getvalue(), "psrr")[-1]
+
+
+def test_sigma_row_read_from_its_summary(tmp_path):
+    predictions = [_prediction("offset", "tt samples", 0.6, "sigma")]
+    code, text = _run(tmp_path, predictions, [("offset", "tt, sigma of 40 samples", 0.65)])
+    assert code == 0, text
+    assert _line(text, "offset") == ["offset", "tt samples (sigma of 40)", "0.6", "0.65", "0.9231", "ok"]
+
+    code, text = _run(tmp_path / "far", predictions, [("offset", "tt, sigma of 40 samples", 0.3)])
+    assert code == 1
+    assert "ratio 2 is outside" in text

@@ -315,3 +315,18 @@ def test_sizing_noise_terms_by_hand():
     assert terms["rst_switch"] == pytest.approx(math.sqrt(kt / (100 * fF)) / 2 * 1e6)
     assert terms["inverter"] == pytest.approx(math.hypot(auto_zero, transfer) * 1e6)
     assert total == pytest.approx(math.sqrt(sum(value ** 2 for value in terms.values())))
+
+
+def test_signoff_parameters_replace_the_deck_values():
+    text = ".param vdd      = 1.2\n.param vpix = 1.8\n.param vrst = {vpix - 0.3}\nVdd vdd 0 {vdd}\n"
+    out = noise.set_params(text, {"vdd": "1.08", "vpix": "1.62", "dir": "/tmp"})
+    assert ".param vdd      = 1.08" in out and ".param vpix = 1.62" in out
+    assert ".param vrst = {vpix - 0.3}" in out and "Vdd vdd 0 {vdd}" in out
+    with pytest.raises(noise.NoiseError, match="not a number"):
+        noise.set_params(text, {"vdd": "low"})
+
+
+def test_bench_deck_runs_at_the_corner_supply(tmp_path):
+    run = noise.Run(tmp_path, [".include header.spice"], tmp_path / "cells.spice", 85.0, 1.08, 1, {"vdd": "1.08"})
+    params = noise.read_params(noise.deck_text(run))
+    assert any(line.split()[1] == "vdd" and line.split()[-1] == "1.08" for line in params)

@@ -231,3 +231,59 @@ def test_shortfall_counts_failures_first():
     two = _missing(("settling", "tt", 451.0, 450.0), ("area", "tt", 1901.0, 1900.0))
     assert min([two, one], key=sizing.shortfall) is one
     assert sizing.shortfall(_missing()) == (0, 0.0)
+
+
+# ------------------------------------------------------------------
+# Switch charge against the supply
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, track, expected", [
+    # 10 fF of channel, 1 fF of overlap, body factor 0.2
+    ("nmos", 0.0, -5.0),                       # -0.5*10
+    ("nmos", 1.0, 1.0 - 1.2),                  # -0.5*10*(1 - 1.2) - 1*1.2
+    ("pmos", 0.0, -1.0 + 1.2),                 # 0.5*10*(-0.2) + 1*1.2
+    ("pmos", 1.0, 5.0),                        # 0.5*10
+])
+def test_switch_supply_charge_against_the_hand_figure(kind, track, expected):
+    assert sizing.supply_charge(kind, 10.0, 1.0, 0.2, track) == pytest.approx(expected)
+
+
+def _symmetric_network(**changes):
+    network = {"cs": 200e-15, "cf": 100e-15, "cpx": 0.0, "ccn": 100e-15, "ccp": 100e-15, "cgn": 50e-15,
+               "cgp": 50e-15, "cnp": 0.0, "cno": 0.0, "cpo": 0.0, "ccoln": 0.0, "ccolp": 0.0}
+    network.update(changes)
+    return network
+
+
+@pytest.mark.parametrize("node", ["q_gn", "q_gp"])
+def test_gate_charge_reaches_the_output_as_by_hand(node):
+    # With equal gates and gm and no output conductance the gates move in opposite
+    # senses, so x = -q/(2*Cc) = -5 mV and out = (Cs + Cf + 2*Cc)*x/Cf = -25 mV.
+    out = sizing.charge_to_output(_symmetric_network(), 10e-6, 10e-6, math.inf, **{node: 1e-15})
+    assert out == pytest.approx(-25e-3)
+
+
+def test_charge_on_x_reaches_the_output_through_cf():
+    # q on x alone leaves x where it was, so out = -q/Cf
+    out = sizing.charge_to_output(_symmetric_network(), 10e-6, 10e-6, math.inf, q_x=1e-15)
+    assert out == pytest.approx(-10e-3)
+
+
+def test_psrr_prediction_adds_the_switch_charge_in_quadrature():
+    point = {"gm_n": 20e-6, "gm_p": 20e-6, "out_per_vdd": -0.04}
+    terms = sizing._psrr_terms(point)
+    assert terms["switch_charge"] == pytest.approx(0.02)
+    assert terms["trip_point"] == pytest.approx(2 * math.pi * 1e3 * sizing.READ_SPAN / 2)
+    assert sizing._psrr_db(point, {}) == pytest.approx(-20 * math.log10(math.hypot(0.02, terms["trip_point"])))
+    assert sizing._psrr_db(dict(point, out_per_vdd=0.0), {}) > 50
+    assert sizing._psrr_db(point, {}) < 34
+
+
+def test_switch_terms_add_up_to_the_slice_figure(context, design):
+    case = next(case for case in context["spec"].all_cases() if case.name == "tt")
+    point = sizing.operating_point(design, case, context["kit"], context["look"], context["bias"])
+    terms = point["supply_out_per_vdd"]
+    assert set(terms) == {role for role, _ in sizing.SUPPLY_SWITCHES}
+    assert point["out_per_vdd"] == pytest.approx(sum(terms.values()))
+    # the auto-zero NMOS takes more channel charge as vdd rises, the bias PMOS less
+    assert point["supply_charge_fc"]["sw_az_n"] < 0 < point["supply_charge_fc"]["sw_bp_p"]

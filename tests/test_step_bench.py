@@ -11,7 +11,8 @@ from bedcol import config as config_file, measure
 
 from conftest import ROOT
 
-DECK = (ROOT / "benches" / "step.sp").read_text()
+# The bias edge and phase buffers are an include of the deck.
+DECK = (ROOT / "benches" / "step.sp").read_text() + (ROOT / "benches" / "bias.spice").read_text()
 NS = 1e-9
 
 

@@ -13,7 +13,7 @@ Table 1 lists what is built. Every item not built or not met stands in `signoff/
 | Column slice netlist and layout | sized by `bedcol size` (Section 7) | not built |
 | Step bench (gain error, settling, supply current, dark drift, sink headroom) | built | not built |
 | Crossing study of the step bench (`make crossings`, outside CI) | run on the sized slice, every case met | not built |
-| Noise, offset and PSRR benches | not built | not built |
+| Noise, offset and PSRR benches, z-domain check, faults | built (Section 8); the PSRR stretch row and two of the three specification faults are missed (`signoff/pending`) | not built |
 | gm/ID tables, table check and sizing | built; the sized slice meets every step row | tables and table check built; the sizing finds no design that meets every row (`signoff/pending`) |
 | Bias edge and arrays of 8, 16 and 32 columns | not built | not built |
 | LEF, symbol, Verilog-A model, datasheet | not built | not built |
@@ -79,7 +79,7 @@ Table 2 lists the bench conditions that are not fixed by the specification.
 | pixel supply, select gate, reset gate off level | 1.8 V | the highest level of nfet_01v8 and pfet_01v8 |
 | reset drain (vrst) | pixel supply less 0.3 V | a hard reset through the PMOS, with its gate 0.3 V past its source when off; the crossings set the pixel supply with `--at vpix=` and vrst follows |
 | vref | 0.60 V | the output runs from the auto-zero level (0.43 to 0.56 V over the cases of `make crossings`) to vref and down to vref less 300 mV, so the dark and the full-scale transfer travel about equally far |
-| ibias | 0.10 uA | reference current; the inverter PMOS and the column sink are whole numbers of the bench's reference units, as the sizing chooses them (13 and 8 in the present `build/sky130/design.json`) |
+| ibias | 0.10 uA | reference current; the inverter PMOS and the column sink are whole numbers of the bench's reference units, as the sizing chooses them (14 and 8 in the present `build/sky130/design.json`, the inverter held at 14 by `configs/sky130.toml`, Section 7.3) |
 | bench reference devices | four units in series, four times in parallel | a unit's W/L at sixteen times its area, for matching (Sections 6.4 and 7.4) |
 | cascode bias branches | four units in series, a quarter of ibias | the bias voltages of a unit's current density at a quarter of its current |
 | bias line decoupling | one 1 pF MIM capacitor (20 x 25 um) on each of vbp, vbn, vcp and vcn | stands for the bias edge's decoupling |
@@ -184,12 +184,14 @@ The search takes the inverter NMOS, then the capacitor units (Cs twice Cf), then
 
 ### 7.3 Choices
 
-Table 8 gives the sized SKY130 slice (`bedcol size configs/sky130.toml`). The plain inverter misses 23 row cases with a gain error up to 7.30 %, because its output couples onto the gates; the cascoded one misses two, so the cascode is kept. No design meets every row with the margins. At ff_cold, 85 C, settling is predicted at 452.8 ns at 1.08 V against the 450 ns that the 10 % margin leaves, and the expected largest of 20 mismatch samples at 1.32 V at 482.1 ns against 475 ns. One more unit of inverter current breaks the supply current margins, and the column sink may not go below 8 units, because the bias edge's reference branches must draw at most an eighth of what they bias (architecture, Section 3.5). The sizing keeps the design nearest to meeting the margins. This stands in `signoff/pending` as bedcol:sizing:sky130, and the rows themselves are met (Section 7.4).
+Table 8 gives the sized SKY130 slice (`bedcol size configs/sky130.toml`). The plain inverter misses 29 row cases, with a gain error up to 7.24 %, because its output couples onto the gates, so the cascode is kept. The sizing's own choice of current is 13 inverter units and 8 sink units, which it predicts to meet every limit and to miss only the settling margins at ff, 85 C. Over signoff's 20 mismatch samples at ff, 85 C, 1.32 V that slice settled in up to 532.4 ns, past the row's 500 ns (`signoff sim` of the step bench at that case, 20 samples). The sizing spreads the settling time over mismatch by the mirrors' current alone, while in the dark period the output also travels further from an auto-zero level that mismatch lowers (0.399 V in the slowest sample against 0.416 V in the fastest of an earlier run). `configs/sky130.toml` therefore holds the inverter at 14 units (`inverter_units` of `[slice]`), and the sizing sizes everything else around it. The 14-unit slice meets those rows, with 0.8 ns to spare in settling (Table 9), and it misses the supply current margins of the sizing (`signoff/pending`, bedcol:sizing:sky130). A reference of 0.55 V met the settling row with 13 units as well, but the PMOS rst switch to vref then fails its settling criterion at ss, -40 C (finding M2), so vref stays at 0.60 V. The step bench now runs at reltol 1e-6. At the default, the floating gates kept the Newton error of the switch edges as charge, and single samples printed up to 7.03 % gain error at the end of phi2 where the same sample at 1e-6 printed under 2 %.
+
+The column sink may not go below 8 units, because the bias edge's reference branches must draw at most an eighth of what they bias (architecture, Section 3.5).
 
 | Role | Device | W/L (um) | Fingers |
 |------|--------|----------|---------|
 | inverter NMOS | nfet_01v8_lvt | 6/0.7 | 1 |
-| inverter PMOS | pfet_01v8_lvt | 0.84/2 | 13 |
+| inverter PMOS | pfet_01v8_lvt | 0.84/2 | 14 |
 | cascodes | nfet and pfet_01v8_lvt | 8/2 | 1 each |
 | auto-zero switch | transmission gate, lvt | 2/0.35 | 3 per type |
 | bias switch | transmission gate, lvt | 1/0.5 | 3 per type |
@@ -203,22 +205,26 @@ SG13G2 meets no design with the margins either. The kept cascode design predicts
 
 ### 7.4 Predicted against measured
 
-`bedcol compare` runs in CI after sign-off and fails when a ratio of predicted to measured lies outside 0.7 to 1.4. On the sized slice (`make signoff`, then `bedcol compare configs/sky130.toml`, in this change) all 54 measured row cases lay inside. The worst was 0.75 (settling_dark at ff_cold), where the dark output ends about 25 mV above vref and the prediction's travel stops at vref. Table 9 gives the worst case of each step row, and the largest sample of each mismatch row.
+`bedcol compare` runs in CI after sign-off and fails when a ratio of predicted to measured lies outside 0.7 to 1.4, unless the row stands in `signoff/pending` as a listed miss. On the present slice (`signoff run signoff/colamp_sky130.toml`, then `bedcol compare configs/sky130.toml`) all 60 predicted row cases that were measured lay inside. The worst was 0.77 (settling_dark at ff_cold), where the dark output ends about 25 mV above vref and the prediction's travel stops at vref. Table 9 gives the worst case of each row, and the largest sample of each mismatch row.
 
 | Row | Where | Predicted | Measured | Ratio |
 |-----|-------|-----------|----------|-------|
-| gain_error | ss_hot | 1.49 % | 1.354 % | 1.10 |
-| settling | ss_hot | 435.3 ns | 401.3 ns | 1.08 |
-| supply_current | ss_hot | 2.585 uA | 2.647 uA | 0.98 |
-| settling_ff_hot | ff_cold, 85 C, 1.32 V | 448.4 ns | 465.2 ns | 0.96 |
-| supply_current_ff_hot | ff_cold, 85 C, 1.32 V | 2.698 uA | 2.753 uA | 0.98 |
-| settling_mismatch_ff_hot | ff_cold, 85 C, 1.32 V, 20 samples | 448.4 ns (mean) | 473.4 ns (mean), 498.7 ns (greatest) | 0.95 |
-| supply_current_mismatch_ff_hot | ff_cold, 85 C, 1.32 V, 20 samples | 2.698 uA (mean) | 2.753 uA (mean), 2.879 uA (greatest) | 0.98 |
-| gain_error_mismatch_ff_hot | ff_cold, 85 C, 1.32 V, 20 samples | 1.989 % (mean) | 2.238 % (mean), 3.185 % (greatest) | 0.89 |
-| supply_current_mismatch | tt, 20 samples | 2.607 uA (mean) | 2.607 uA (mean), 2.758 uA (greatest) | 1.00 |
+| gain_error | ss_hot | 1.384 % | 1.224 % | 1.13 |
+| settling | ss_hot | 418.1 ns | 385.8 ns | 1.08 |
+| supply_current | ss_hot | 2.675 uA | 2.746 uA | 0.97 |
+| settling_ff_hot | ff_cold, 85 C, 1.32 V | 430.9 ns | 447.8 ns | 0.96 |
+| supply_current_ff_hot | ff_cold, 85 C, 1.32 V | 2.791 uA | 2.838 uA | 0.98 |
+| settling_mismatch_ff_hot | ff_cold, 85 C, 1.32 V, 20 samples | 430.9 ns (mean) | 446.5 ns (mean), 499.2 ns (greatest) | 0.97 |
+| supply_current_mismatch_ff_hot | ff_cold, 85 C, 1.32 V, 20 samples | 2.791 uA (mean) | 2.848 uA (mean), 2.966 uA (greatest) | 0.98 |
+| gain_error_mismatch_ff_hot | ff_cold, 85 C, 1.32 V, 20 samples | 1.842 % (mean) | 1.983 % (mean), 2.504 % (greatest) | 0.93 |
+| supply_current_mismatch | tt, 20 samples | 2.698 uA (mean) | 2.710 uA (mean), 2.834 uA (greatest) | 1.00 |
+| noise | ss_hot | 399.3 uV | 336.9 uV | 1.19 |
+| psrr | ff_cold | 24.76 dB | 29.52 dB | 0.84 |
 | area | col_slice | 1535 um2 | 1394 um2 | 1.10 |
 
-The sizing also predicts the gain error with the inverter NMOS at half its length. It is at most 1.93 % on SKY130 (2.09 % at the full length, where the cascodes keep the loop gain) and 3.65 % on SG13G2, both under the 5 % of the gain error row. The inverter_l_halved fault would not be caught, so both stand in `signoff/pending` as predicted misses until the fault entries measure them.
+The offset row is compared as the sigma of its 40 samples, 0.607 mV predicted against 0.651 mV measured. The slowest of the 20 samples at ff, 85 C, 1.32 V settled 0.8 ns inside the 500 ns of its row, so that row has no margin to speak of. With 13 inverter units it settled in 532.4 ns, and from 13 to 14 units the greatest supply current of the same samples rose from 2.872 to 2.966 uA against 3 uA, so a 15th unit would most likely break the supply current row.
+
+The sizing also predicts the gain error with the inverter NMOS at half its length. It is at most 1.83 % on the present SKY130 slice (1.95 % at the full length, where the cascodes keep the loop gain) and 3.65 % on SG13G2, both under the 5 % of the gain error row. On the slice of 13 units the SKY130 fault measured 1.196 to 1.293 % at the locked corners (Section 8.2), so the inverter_l_halved fault is not caught and stands in `signoff/pending` as a listed miss, with the SG13G2 one as a predicted miss.
 
 ### 7.5 Findings on the sized slice
 
@@ -226,8 +232,39 @@ The first sized slices failed cases that the equations did not yet hold, and eac
 
 On the first sized slice (12 inverter units, 9 sink units, the bias switch at 0.35 um) the dark period settled in 648.7 ns there with passives low and 507.0 ns with passives high (`make crossings` before this change). The PMOS half of the bias switch, lvt at 0.35 um, has its gate only about 0.3 V past its source when open. It leaked about 10 pA a finger from gp toward vbp, and the output drifted 0.55 mV/us over the 5 us hold that gives the settled value. The off-state tables, the hold drift in the settling prediction, its criterion and lengths up to 1 um for the hold switches moved the bias switch to 1/0.5 um. The case now settles in 465.2 ns, with the output drifting 0.10 mV/us over the dark hold (`make signoff`). The sizing predicts 0.057 mV/us there, about half. It reads the off-state table at a fixed 15 mV across the bias switch, where the run held 17.7 mV, and the rest of the gap is not explained yet. The leak of one device at that bias agrees with a fresh ngspice operating point within 3 % (`tests/test_sizing.py`).
 
-Mismatch at the same case fails with a seed that CI does not use. With seed 404, one of 20 samples settled in 505.0 ns and one printed 6.22 % gain error (`signoff sim signoff/colamp_sky130.toml step --corner ff_cold --at temp=85 --at vdd=1.32 --samples 20 --seed 404`). In the sample of greatest gain error the full-scale period ended about 10 mV above its long repeat, so the error is at the end of phi2 and not in the settled value, and the cause is not found yet. Rows of settling, supply current and gain error over signoff's 20 fixed-seed samples at that case now stand beside those at tt, and they are met with 498.7 ns, 2.879 uA and 3.185 % at most. The seed 404 cases stand in `signoff/pending` as listed misses. A design with 14 inverter units and 7 sink units met them (484.7 ns, but 5.085 % gain error in one sample), and it breaks the 8:1 mirror floor, so it is not kept.
+Mismatch at the same case once failed with a seed that CI does not use. With seed 404, one of 20 samples of the 13-unit slice settled in 505.0 ns and one printed 6.22 % gain error (`signoff sim signoff/colamp_sky130.toml step --corner ff_cold --at temp=85 --at vdd=1.32 --samples 20 --seed 404`). The gain error was the Newton error that the floating gates keep at the default reltol: on the present slice the same seed printed 5.87 % in one sample at the default and 1.90 % at 1e-6, and with the bench at 1e-6 its 20 samples met every row, with 491.0 ns, 2.929 uA and 2.340 % at most. A change of the bench's device order, when its bias edge moved into an include, changed which values signoff's 20 fixed seeds draw, and with those draws the 13-unit slice settled in up to 532.4 ns, which led to the 14 units of Section 7.3.
 
 The supply current of the clock edges was 0.12 uA over the sizing's estimate at ff, 85 C, 1.32 V, from crowbar current in the bench's phase buffers. The allowance per phase line is therefore 16 fF, read from that run, and with it the supply current predictions lie within 3 % of the measured ones.
 
-The nominal cases at 1.08 and 1.32 V are kept as the rows gain_error_ff_hot, settling_ff_hot and supply_current_ff_hot. In the crossing study of the sized slice every case met every row, the worst settling 465.2 ns and the greatest supply current 2.767 uA, both at 85 C and 1.32 V (`doc/crossings.md`).
+The nominal cases at 1.08 and 1.32 V are kept as the rows gain_error_ff_hot, settling_ff_hot and supply_current_ff_hot. In the crossing study of the present slice of 14 inverter units every case met every row, the worst settling 447.8 ns and the greatest supply current 2.854 uA, both at 85 C and 1.32 V (`make crossings`, `doc/crossings.md`).
+
+## 8 Slice Benches
+
+Besides the step bench, signoff runs the benches of Table 10 on the extracted slice. Each has the pixel, loads, phases and bench bias edge of the step bench.
+
+| Bench | Runs | Figure | Documented in |
+|-------|------|--------|---------------|
+| noise | `python -m bedcol.noise bench`, at every corner | vn_in_uv over 100 dark CDS samples, with a noise source on every noisy device | `doc/noise.md` |
+| noise_x, noise_az, noise_vbp, noise_rst, noise_inverter, noise_column | `python -m bedcol.noise term TERM`, at tt | the same with one term's sources on, over the sizing's term | `doc/noise.md` |
+| noise_method | `python -m bedcol.noise_method`, at tt | the sampled and held static cases against kT/C and integrated .noise | `doc/noise.md` |
+| offset | `benches/offset.sp`, over signoff's 40 mismatch samples at tt | signed vos_mv at the end of phi2 with a zero column step, over the nominal gain | Section 8.1 |
+| psrr | `benches/psrr.sp`, at every corner | psrr_db from a supply step, which stands in for a 1 kHz ripple | `doc/psrr.md` |
+| zdomain | `python -m bedcol.zdomain`, at every corner | the integrator's 16 samples against the finite-gain form | `doc/zdomain.md` |
+
+### 8.1 Offset
+
+The offset bench runs six dark periods with a zero column step and reads out against vref at the end of the last phi2. vos_mv is -(out - vref)/2, so it keeps its sign and a broken loop still gives a number. It forms no figure when the column step of the last period lies more than 3 mV from zero, or when the offset moved more than 50 uV over the last period. The bench runs at reltol 1e-6, because at the default one of signoff's 40 samples jumped by 1.2 mV of offset between its last two periods, from the Newton error that the floating gates keep. Over the 40 samples at tt the offsets lay from -28.94 to -26.00 mV, the mean being the dark output's lift above vref from the switches' charge, with a sigma of 0.651 mV against 3 mV and at most 10.1 uV of movement over the last period (`signoff sim signoff/colamp_sky130.toml offset`). The sizing predicts 0.607 mV from the switches' channel charge alone. On the slice of 13 units, runs with each device group's threshold moved by 5 mV put parts of the spread in the inverter NMOS threshold, the bench bias edge and the phase buffers too, which the sizing leaves out, so its agreement is in part a cancellation.
+
+### 8.2 Faults
+
+Table 11 gives the faults of the specification, each run by signoff's faults check on a patched copy.
+
+| Fault | Patch | Row | Result |
+|-------|-------|-----|--------|
+| cf_doubled | the device list carries twice Cf's units | spec:gain_error | caught: 50.1, 50.1 and 48.6 % at tt, ss_hot and ff_cold |
+| az_switch_dropped | the device list leaves out the auto-zero switch | spec:offset | caught: the floating gate moves the output about 20 mV a period, so no offset is formed |
+| inverter_l_halved | the sizing halves the inverter NMOS length | spec:gain_error | missed: 1.20 to 1.29 % at the locked corners, because the cascodes keep the loop gain |
+| noise_power_doubled | every noise source carries twice its power | spec:noise_method_held | the project's own, for the noise method |
+
+The figures of cf_doubled and inverter_l_halved come from `signoff sim` of the step bench in patched copies, and that of az_switch_dropped from the offset bench in a patched copy, two samples with the steady-output rule and 40 before it, when the drifting output still gave a sigma of 0.478 mV.
+

@@ -10,7 +10,7 @@ Each corner makes three ngspice runs of the extracted slice with the bench's bia
 |-----|------|------------|-------|
 | step | zdomain_step.sp | rst low, fo starts at 0.25 V, column steps of 8 mV at 485 to 495 ns of periods 1 to 16 | the 17 samples under test |
 | zero | zdomain_zero.sp | as step, with the column held at 0.45 V | the inverter gain at the end of phi2, the device capacitances, the per-sample offset |
-| gain | zdomain_gain.sp | rst with phi1, one transfer phase held for 5 us with a 100 mV column step half way | the held gain, the value of every MIM capacitor size at the corner |
+| gain | 0.97762 | 0.97851 | 0.97291 |
 
 The column steps of the step run are read back from the waveform, and the check stops without a figure when one lies more than 2 % from 8 mV.
 
@@ -56,7 +56,7 @@ The gain run gives a held gain of 509 at tt and the zero-step run gives 233 at t
 
 The form applies charge conservation at x at the sampling instant, Cx*dx = Cs*u + Cf*(Y - fo), and needs the relation between x and the output at that same instant. That is the gain read at the end of phi2, so the check uses it. The held gain would be right only for a loop that settles fully within phi2. The zero-step run shows the same thing without the form, because the slope of the output against fo's level (gain_observed) equals g with the end-of-phi2 gain and not g with the held gain.
 
-Table 3 gives the gains and g at tt from the tt run of Table 4. The apparent gains at earlier times were read from the same zero-step waveform with the same slope fit, outside the check.
+Table 3 gives the gains and g at tt, from the tt run on the slice of 13 units. The apparent gains at earlier times were read from the same zero-step waveform with the same slope fit, outside the check.
 
 | Quantity | Value |
 |----------|-------|
@@ -69,27 +69,27 @@ Table 3 gives the gains and g at tt from the tt run of Table 4. The apparent gai
 
 ## 5 Results
 
-Table 4 gives the figures at the three locked corners. Each column was made by `taskset -c 4,5 signoff sim build/scratch/C/zdomain.toml zdomain --corner CORNER --out build/scratch/C/final_CORNER`, on a configuration that includes signoff/colamp_sky130.limits.toml and holds only the slice and this bench. error_ratio_held is the same form with the held gain, error_ratio_wiring the form with the netlist's C elements and MIM capacitors alone, and ideal_error_ratio the ideal integrator -(Cs/Cf)/(1 - z^-1) with its own offset.
+Table 4 gives the figures at the three locked corners, from the sign-off run of the present slice (`signoff run signoff/colamp_sky130.toml`). The figures of Section 4 and the times below were read on the slice of 13 inverter units that came before it, with a configuration that held only the slice and this bench. error_ratio_held is the same form with the held gain, error_ratio_wiring the form with the netlist's C elements and MIM capacitors alone, and ideal_error_ratio the ideal integrator -(Cs/Cf)/(1 - z^-1) with its own offset.
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
-| error_ratio | 0.489 | 0.336 | 0.762 |
-| worst_sample | 11 | 11 | 6 |
-| worst_error_mv | 3.51 | 1.82 | 4.98 |
-| inverter_gain | 233.4 | 235.1 | 195.6 |
-| inverter_gain_held | 508.9 | 514.8 | 434.8 |
-| gain | 0.97749 | 0.97826 | 0.97328 |
-| gain_observed | 0.97764 | 0.97835 | 0.97319 |
-| channel_ff | 8.87 | 7.82 | 9.36 |
+| error_ratio | 0.491 | 0.342 | 0.785 |
+| worst_sample | 10 | 11 | 6 |
+| worst_error_mv | 3.34 | 1.85 | 5.19 |
+| inverter_gain | 236.7 | 240.3 | 193.3 |
+| inverter_gain_held | 499.9 | 504.2 | 426.4 |
+| gain | 0.97762 | 0.97851 | 0.97291 |
+| gain_observed | 0.97776 | 0.97858 | 0.97274 |
+| channel_ff | 8.87 | 7.82 | 9.35 |
 | fo_devices_ff | 3.27 | 3.58 | 2.97 |
-| carry | 0.98008 | 0.97930 | 0.97967 |
-| carry_read | 0.98032 | 0.97889 | 0.98003 |
-| carry_wiring | 0.94650 | 0.95286 | 0.93983 |
-| leak_r | 0.04198 | 0.04198 | 0.04650 |
-| delta_mv | 50.19 | 40.21 | 67.35 |
-| error_ratio_held | 3.13 | 3.03 | 3.20 |
-| error_ratio_wiring | 7.26 | 6.25 | 8.38 |
-| ideal_error_ratio | 16.9 | 18.8 | 17.1 |
+| carry | 0.98003 | 0.97923 | 0.97967 |
+| carry_read | 0.98027 | 0.97882 | 0.97996 |
+| carry_wiring | 0.94645 | 0.95278 | 0.93988 |
+| leak_r | 0.04190 | 0.04182 | 0.04687 |
+| delta_mv | 50.50 | 40.22 | 68.12 |
+| error_ratio_held | 3.03 | 2.90 | 3.17 |
+| error_ratio_wiring | 7.28 | 6.26 | 8.39 |
+| ideal_error_ratio | 16.80 | 18.66 | 17.23 |
 
 The ideal integrator misses by 17 to 19 times the tolerance, as finding R10 of the Design Review of the Column Amplifier Plan expected of a finite-gain slice.
 
