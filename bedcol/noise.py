@@ -20,6 +20,7 @@ import numpy as np
 from bedcol import BedcolError, kits
 from bedcol.equations import BOLTZMANN, kelvin
 from bedcol.slice import _connections
+from bedcol.zdomain import ZdomainError, _logical_lines, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -117,22 +118,11 @@ class Netlist:
     lines: list = field(default_factory=list)
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
-
-
 def _farads(token):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)([fpnum]?)", token.lower())
-    if not match:
-        raise NoiseError(f"capacitance '{token}' is not a number")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    try:
+        return spice_number(token)
+    except ZdomainError:
+        raise NoiseError(f"capacitance '{token}' is not a number") from None
 
 
 def read_netlist(text, cell, mim_ff_um2=2.0):
@@ -296,7 +286,8 @@ def windows_for(phase_ends, memory, period=PERIOD, taus=WINDOW_TAUS):
     starts = [ends[-1] - period] + ends[:-1]
     windows = []
     for start, end in zip(starts, ends):
-        if length >= end - start:
+        # a window may not reach back past the start of the period
+        if length >= end - start or length > end:
             return None
         windows.append((end, length))
     return windows
@@ -842,11 +833,10 @@ def deck_periods(text):
 
 
 def _seconds(token):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([\d.]+(?:e[-+]?\d+)?)([fpnum]?)s?", token.lower())
-    if not match:
-        raise NoiseError(f"'{token}' is not a time")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    try:
+        return spice_number(token)
+    except ZdomainError:
+        raise NoiseError(f"'{token}' is not a time") from None
 
 
 def run_bench(run, sources, netlist, terms=None, template=None):

@@ -94,8 +94,14 @@ def test_windows_end_where_the_noise_is_kept():
 
 
 def test_a_window_longer_than_its_phase_means_all_the_time():
-    assert noise.windows_for([470e-9, 990e-9], 48.1e-9) is None
-    assert noise.windows_for([470e-9, 990e-9], 47.9e-9) is not None
+    assert noise.windows_for([470e-9, 990e-9], 47.1e-9) is None
+    assert noise.windows_for([470e-9, 990e-9], 46.9e-9) is not None
+
+
+def test_a_window_reaching_past_the_period_start_means_all_the_time():
+    # the x switch at sf, 27 C, passives low needed 704 ns before 470 ns
+    assert noise.windows_for([470e-9], 70.4e-9) is None
+    assert noise.windows_for([470e-9], 46.9e-9) == [(470e-9, pytest.approx(469e-9))]
 
 
 def test_overlapping_or_oversized_windows_fail():

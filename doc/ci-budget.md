@@ -1,43 +1,40 @@
 # CI Budget
 
-CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on this project's machine (8 cores, Debian 13) with every step pinned to 2 cores by `taskset`, in fresh clones with an empty HOME, on 2026-12-23. They cover the sizing of both kits, the table check and charts, the SKY130 slice with its step bench, its kept crossing rows and its mismatch rows at tt and at ff, 85 C, 1.32 V, and the SG13G2 configuration, which has no slice yet.
+CI must end within 60 minutes on a machine with 2 cores. The figures below were measured on this project's machine (8 cores, Debian 13) with every step pinned to 2 cores by `taskset`, in a fresh clone with an empty HOME, on 2026-12-24. They cover the sizing of both kits, the table check and charts, the SKY130 slice with its step, noise, offset, PSRR and z-domain benches, the noise method check, the runs of each noise term, the kept crossing rows, the mismatch rows, the faults, and the SG13G2 configuration, which has no slice yet.
 
 ## 1 CI Steps
 
-Table 1 gives the wall time of the steps that were timed. The whole run is `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit 76725f6. The test and sign-off times are those that pytest and signoff printed in that run. The environment, the sizing of both configurations, the build, the table check and the charts were not timed apart. Of these the sizing is the longest, about 2 minutes for SKY130 and 30 s for SG13G2, single-threaded (`bedcol size`, run alone on this machine).
+Table 1 gives the wall time of the steps that were timed. The whole run is `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit c8c3f9f. The test and sign-off times are those that pytest and signoff printed in that run. The environment, the sizing of both configurations, the build, the table check and the charts were not timed apart; of these the sizing is the longest, about 70 s for SKY130, single-threaded.
 
 | Step | Command | Wall time |
 |------|---------|-----------|
-| Unit tests (273 cases) | `make test` | 48 s |
-| Spec check of the SKY130 sign-off, 51 step bench runs | `make signoff` | 637 s |
-| Environment, sizing, build, table check, charts, the other checks and `bedcol compare` | rest of `make check` | about 300 s |
-| Whole run, system packages included | `.ci/run` | 986 s |
+| Unit tests (527 cases) | `make test` | 33 s |
+| Spec check of the SKY130 sign-off, 108 bench runs | `make signoff` | 1651 s |
+| Faults check of the SKY130 sign-off, 5 entries | `make signoff` | 302 s |
+| Environment, sizing, build, table check, charts, the other checks and `bedcol compare` | rest of `make check` | about 130 s |
+| Whole run, system packages included | `.ci/run` | 2119 s |
 
-The budget of the architecture (Section 7) allows 5 minutes for installation and tests, 5 for the build and 45 for sign-off, so the present run uses about 27 % of the hour.
+The budget of the architecture (Section 7) allows 5 minutes for installation and tests, 5 for the build and 45 for sign-off, so the present run uses about 59 % of the hour. Since the last recorded run (986 s) the step bench runs at reltol 1e-6, which doubled its runs, and the noise benches added about 1300 s of run time on one core.
 
-## 2 Sign-off Checks
+## 2 Bench Runs
 
-Table 2 gives the time of each check in the SKY130 run of the same CI run, as signoff printed it. The SG13G2 run took under 5 s, because every check stops on a missing file.
+Table 2 gives the bench runs of the spec check in the same CI run, with the time of each run from its folder's first and last file, on one core each, two at a time.
 
-| Check | Items | Wall time |
-|-------|-------|-----------|
-| drc (KLayout deck and Magic full rules) on col_slice | 1 built, 3 arrays missing | 7 s |
-| lvs on col_slice | 1 built, 3 arrays missing | 1 s |
-| pex on col_slice | 1 built, 3 arrays missing | 1 s |
-| spec, 51 runs of the step bench on the extracted slice | see Table 3 | 637 s |
-| faults | 4 entries, no patch yet | 4 s |
+| Bench | Runs | Total | Longest |
+|-------|------|-------|---------|
+| step: tt, ss_hot, ff_cold, 8 kept crossings, 20 mismatch samples at tt and 20 at ff_cold, 85 C, 1.32 V | 51 | 1384 s | 33 s |
+| noise, at the three corners | 3 | 631 s | 213 s |
+| noise terms at tt (x, az, vbp, rst, inverter, column) and rst at ss_hot | 7 | 604 s | 149 s |
+| noise_method at tt | 1 | 80 s | 80 s |
+| offset, 40 mismatch samples at tt | 40 | 276 s | 8 s |
+| psrr, step form, at the three corners | 3 | 109 s | 41 s |
+| zdomain, at the three corners | 3 | 95 s | 33 s |
 
-## 3 Bench Runs
+The 1 kHz ripple form of the PSRR bench, which took 934 s on one core, is not part of CI (`doc/psrr.md`).
 
-Table 3 lists the step bench runs of the spec check. Each run holds a photocurrent trim of two or three 5 us transients, a final 17 us transient and a 1 kHz small-signal point, and took 8 to 11 s single-threaded when the runs were last timed one by one, on the first-cut slice.
+## 3 Faults
 
-| Runs | Count |
-|------|-------|
-| tt, ss_hot, ff_cold | 3 |
-| kept crossings: ss_hot at -40, -20 and 0 C, tt at -40 C and 1.08 V, ff_cold at 85 C and 1.08 and 1.32 V | 6 |
-| kept crossings: ss_hot at 85 and -40 C with the pixel supply at 1.62 V | 2 |
-| mismatch samples at tt | 20 |
-| mismatch samples at ff_cold, 85 C, 1.32 V | 20 |
+The faults check patches a copy of the project for each entry, rebuilds what the patch touches and runs the row that the entry names. cf_doubled and az_switch_dropped rebuild the slice, inverter_l_halved sizes it again (about 70 s) before the rebuild, and noise_power_doubled needs no build. slice_off_pitch has no patch yet. The check took 302 s in the CI run.
 
 ## 4 Table Build
 
@@ -45,4 +42,4 @@ Table 3 lists the step bench runs of the spec check. Each run holds a photocurre
 
 ## 5 Studies Outside CI
 
-`make crossings JOBS=6` took 5 minutes on 6 cores (`taskset -c 2-7`) for its 28 cases, one run each, with the sizing of both configurations before them. It is not part of CI.
+`make crossings JOBS=8` took 2 min 49 s on 8 cores for its 28 cases of the step bench, one run each, with the sizing of both configurations before them. It is not part of CI. The noise, offset and PSRR benches are not part of it yet.

@@ -72,14 +72,18 @@ In a probe on the slice of 13 units the terms run alone added up, as a sum of sq
 
 ## 5 Between the Corners
 
-Two probes between the locked corners, on the slice of 13 units, met the row (`signoff sim signoff/colamp_sky130_crossings.toml noise` with the corner and `--at` settings of Table 5). The noise bench is not part of `make crossings` yet.
+Probes between the locked corners on the present slice met the row (`signoff sim signoff/colamp_sky130_crossings.toml noise` with the corner and `--at` settings of Table 5, the corners being those of the crossing study). The noise bench is not part of `make crossings` yet.
 
-| Case | vn_in_uv (uV) |
-|------|---------------|
-| ff, 85 C, 1.08 V, passives high (`--corner ff_high --at temp=85 --at vdd=1.08`) | 356.2 |
-| ss, 85 C, 1.08 V, passives low, pixel supply 1.62 V (`--corner ss_low --at temp=85 --at vdd=1.08 --at vpix=1.62`) | 351.0 |
+| Case | Corner and settings | vn_in_uv (uV) |
+|------|---------------------|---------------|
+| ff, 85 C, 1.08 V, passives high | `--corner ff_high --at temp=85 --at vdd=1.08` | 331.3 |
+| ss, 85 C, 1.08 V, passives low | `--corner ss_low --at temp=85 --at vdd=1.08` | 402.6 |
+| fs, 27 C, 1.2 V, passives high | `--corner fs_high` | 363.2 |
+| sf, 27 C, 1.2 V, passives low | `--corner sf_low` | 381.6 |
 
-The first runs of the bench at ss_hot and ff_cold read 403.6 and 326.8 uV at a 1.2 V supply, because the deck's own `.param vdd` came after the corner's header and overrode it. bedcol.noise now writes every parameter that signoff sets into the deck's `.param` lines (`tests/test_noise.py`).
+The first run at sf stopped without a figure. The x switch's pole there asked for a window of 704 ns ending at 470 ns, which reaches back past the start of the period, and the window check refused it. A source whose window would reach past the start of its period now acts all the time, and `tests/test_noise.py` keeps that case.
+
+The first runs of the bench at ss_hot and ff_cold, on the slice of 13 units, read 403.6 and 326.8 uV at a 1.2 V supply, because the deck's own `.param vdd` came after the corner's header and overrode it. bedcol.noise now writes every parameter that signoff sets into the deck's `.param` lines (`tests/test_noise.py`).
 
 ## 6 Cost
 
