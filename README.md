@@ -184,7 +184,7 @@ The search takes the inverter NMOS, then the capacitor units (Cs twice Cf), then
 
 ### 7.3 Choices
 
-Table 8 gives the sized SKY130 slice (`bedcol size configs/sky130.toml`). The plain inverter misses 29 row cases, with a gain error up to 7.24 %, because its output couples onto the gates, so the cascode is kept. The sizing's own choice of current is 13 inverter units and 8 sink units, which it predicts to meet every limit and to miss only the settling margins at ff, 85 C. Over signoff's 20 mismatch samples at ff, 85 C, 1.32 V that slice settled in up to 532.4 ns, past the row's 500 ns (`signoff sim` of the step bench at that case, 20 samples). The sizing spreads the settling time over mismatch by the mirrors' current alone, while in the dark period the output also travels further from an auto-zero level that mismatch lowers (0.399 V in the slowest sample against 0.416 V in the fastest of an earlier run). `configs/sky130.toml` therefore holds the inverter at 14 units (`inverter_units` of `[slice]`), and the sizing sizes everything else around it. The 14-unit slice meets those rows, with 0.8 ns to spare in settling (Table 9), and it misses the supply current margins of the sizing (`signoff/pending`, bedcol:sizing:sky130). A reference of 0.55 V met the settling row with 13 units as well, but the PMOS rst switch to vref then fails its settling criterion at ss, -40 C (finding M2), so vref stays at 0.60 V. The step bench now runs at reltol 1e-6. At the default, the floating gates kept the Newton error of the switch edges as charge, and single samples printed up to 7.03 % gain error at the end of phi2 where the same sample at 1e-6 printed under 2 %.
+Table 8 gives the sized SKY130 slice (`bedcol size configs/sky130.toml`). The plain inverter misses 29 row cases, with a gain error up to 7.24 %, because its output couples onto the gates, so the cascode is kept. The sizing's own choice of current is 13 inverter units and 8 sink units, which it predicts to meet every limit and to miss only the settling margins at ff, 85 C. Over signoff's 20 mismatch samples at ff, 85 C, 1.32 V that slice settled in up to 532.4 ns, past the row's 500 ns (`signoff sim` of the step bench at that case, 20 samples). The sizing spreads the settling time over mismatch by the mirrors' current alone, while in the dark period the output also travels further from an auto-zero level that mismatch lowers (0.399 V in the slowest sample against 0.416 V in the fastest, in the sign-off run of the 13-unit slice at the default reltol). `configs/sky130.toml` therefore holds the inverter at 14 units (`inverter_units` of `[slice]`), and the sizing sizes everything else around it. The 14-unit slice meets those rows, with 0.8 ns to spare in settling (Table 9), and it misses the supply current margins of the sizing (`signoff/pending`, bedcol:sizing:sky130). A reference of 0.55 V met the settling row with 13 units as well at the default reltol (492.4 ns), but the PMOS rst switch to vref then fails its settling criterion at ss, -40 C (finding M2), so vref stays at 0.60 V. The step bench now runs at reltol 1e-6. At the default, the floating gates kept the Newton error of the switch edges as charge, and one of the 20 samples at ff, 85 C, 1.32 V printed 7.03 % gain error at the end of phi2 on the 13-unit slice, where the same 20 samples at 1e-6 printed at most 2.85 %.
 
 The column sink may not go below 8 units, because the bias edge's reference branches must draw at most an eighth of what they bias (architecture, Section 3.5).
 
@@ -266,5 +266,5 @@ Table 11 gives the faults of the specification, each run by signoff's faults che
 | inverter_l_halved | the sizing halves the inverter NMOS length | spec:gain_error | missed: 1.20 to 1.29 % at the locked corners, because the cascodes keep the loop gain |
 | noise_power_doubled | every noise source carries twice its power | spec:noise_method_held | the project's own, for the noise method |
 
-The figures of cf_doubled and inverter_l_halved come from `signoff sim` of the step bench in patched copies, and that of az_switch_dropped from the offset bench in a patched copy, two samples with the steady-output rule and 40 before it, when the drifting output still gave a sigma of 0.478 mV.
+The figures of cf_doubled and inverter_l_halved come from `signoff sim` of the step bench in patched copies of the slice of 13 inverter units, and that of az_switch_dropped from the offset bench in a patched copy, two samples with the steady-output rule and 40 before it, when the drifting output still gave a sigma of 0.478 mV. On the present slice signoff's faults check caught cf_doubled, az_switch_dropped and noise_power_doubled and found no gain_error item that inverter_l_halved turned from pass to fail (`make check`, CI run of commit c8c3f9f).
 

@@ -27,7 +27,7 @@ A linearly interpolated source of step h has a density that falls as sinc(f h)^4
 
 A source acts only in windows that end where its noise is kept, two steps past the phase edge, each 10 time constants of its band long. The bias sources, whose lines remember the noise for microseconds, act all the time, and so does a source whose window would fill its phase. Outside its windows a source is zero, and it starts and ends each window at zero.
 
-The floating gates and x keep the Newton error of every time step as charge. With the simulator's default reltol, a run without sources jumped between two output levels 0.55 mV apart from period to period, 134 uV rms at the input, so the bench runs at reltol 1e-5, where the same run scattered by 1.3 uV (tmax 10 ns) and 5.6 uV (tmax 2 ns). The runs of this paragraph were made at tt by build scripts outside the repository, on the extracted slice of signoff's `--only pex`.
+The floating gates and x keep the Newton error of every time step as charge. With the simulator's default reltol, a run without sources jumped between two output levels 0.55 mV apart from period to period, 134 uV rms at the input, so the bench runs at reltol 1e-5, where the same run scattered by 1.3 uV (tmax 10 ns) and 5.6 uV (tmax 2 ns). The runs of this paragraph were made at tt, on the slice of 13 inverter units as signoff's `--only pex` extracted it, by scripts in run folders under build/scratch that are not kept.
 
 ## 3 Method Check
 
