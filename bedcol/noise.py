@@ -9,7 +9,6 @@ import os
 import re
 import shutil
 import statistics
-import subprocess
 import sys
 import zlib
 from dataclasses import dataclass, field
@@ -21,6 +20,7 @@ from bedcol import BedcolError, kits
 from bedcol.equations import BOLTZMANN, kelvin
 from bedcol.slice import _connections
 from bedcol.zdomain import ZdomainError, _logical_lines, spice_number
+from bedcol.zdomain import ngspice as zdomain_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -639,19 +639,12 @@ def deck_text(run):
 
 
 def ngspice(folder, deck_name):
-    """Run one deck single-threaded; a failed run raises."""
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log = folder / (Path(deck_name).stem + ".log")
+    """Run one deck single-threaded with the z-domain check's runner; a failed
+    run raises."""
     try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
-                                    stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise NoiseError("ngspice is not on PATH") from None
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "simulation(s) aborted" in text:
-        raise NoiseError(f"ngspice failed on {deck_name} (see {log})")
-    return text
+        return zdomain_ngspice(folder, deck_name)
+    except ZdomainError as error:
+        raise NoiseError(str(error)) from None
 
 
 def _copy_benches(folder):
