@@ -89,8 +89,10 @@ class Point:
         self.values[key] = value
 
 
-def _device(table, kit, device, w, l, vds, vsb=0.0, **given):
-    """Per-device small-signal values of w um at one bias, given vgs= or id_w=."""
+def _device(table, kit, device, w, l, vds, vsb=0.0, noise=False, **given):
+    """Per-device small-signal values of w um at one bias, given vgs= or id_w=; with
+    noise, also the thermal-noise factor, which the table leaves blank where fT is
+    too low to read it inside the noise band."""
     grid = tables.grid(kit, device)
     vds = _clamp(vds, grid["vds"])
     vsb = _clamp(vsb, grid["vsb"])
@@ -98,11 +100,14 @@ def _device(table, kit, device, w, l, vds, vsb=0.0, **given):
         vgs = given["vgs"]
     else:
         vgs = table.lookup("vgs", l, vds, vsb, **given)
-    value = {name: table.value(name, l, vds, vgs, vsb) for name in ("id_w", "gm_w", "gds_w", "cgg_w", "cgd_w", "eps")}
+    value = {name: table.value(name, l, vds, vgs, vsb) for name in ("id_w", "gm_w", "gds_w", "cgg_w", "cgd_w")}
     gmb = table.value("gmb_gm", l, vds, vgs, vsb) * value["gm_w"]
-    return {"vgs": vgs, "id": value["id_w"] * w, "gm": value["gm_w"] * w, "gds": value["gds_w"] * w,
-            "gmb": gmb * w, "cgg": value["cgg_w"] * w, "cgd": value["cgd_w"] * w, "eps": value["eps"],
-            "gm_id": value["gm_w"] / value["id_w"]}
+    result = {"vgs": vgs, "id": value["id_w"] * w, "gm": value["gm_w"] * w, "gds": value["gds_w"] * w,
+              "gmb": gmb * w, "cgg": value["cgg_w"] * w, "cgd": value["cgd_w"] * w,
+              "gm_id": value["gm_w"] / value["id_w"]}
+    if noise:
+        result["eps"] = table.value("eps", l, vds, vgs, vsb)
+    return result
 
 
 def unit_capacitance(kit, passives):
@@ -206,9 +211,10 @@ def operating_point(design, case, kit, look, bias):
 
     # inverter
     fingers_p = sizes["inv_p"]["fingers"]
-    p = _device(table_p, kit, p_model, _width(sizes["inv_p"]), sizes["inv_p"]["l"], INPUT_VDS, vgs=vsg_ref)
+    p = _device(table_p, kit, p_model, _width(sizes["inv_p"]), sizes["inv_p"]["l"], INPUT_VDS, noise=True,
+                vgs=vsg_ref)
     current = p["id"]
-    n = _device(table_n, kit, n_model, _width(sizes["inv_n"]), sizes["inv_n"]["l"], INPUT_VDS,
+    n = _device(table_n, kit, n_model, _width(sizes["inv_n"]), sizes["inv_n"]["l"], INPUT_VDS, noise=True,
                 id_w=current / _width(sizes["inv_n"]))
     point["inverter_ua"] = current * 1e6
     point["mirror_ratio_p"] = current / (fingers_p * ibias)
@@ -289,7 +295,7 @@ def operating_point(design, case, kit, look, bias):
                    point["column_low"], vgs=vgs_refn)
     reference = _device(table_unit, kit, unit_n["model"], unit_n["w"], unit_n["l"], vgs_refn, vgs=vgs_refn)
     sink_mean = _device(table_sink, kit, sizes["src_col"]["model"], _width(sizes["src_col"]), sizes["src_col"]["l"],
-                        level, vgs=vgs_refn)
+                        level, noise=True, vgs=vgs_refn)
     point["column_ua"] = sink_mean["id"] * 1e6
     point["mirror_ratio_n"] = sink_mean["id"] / (sizes["src_col"]["fingers"] * reference["id"])
     point["sink_vdsat"] = 2 / sink["gm_id"]

@@ -17,7 +17,7 @@ from bedcol import BedcolError, kits, spec as spec_file
 
 BOLTZMANN = 1.380649e-23
 COLUMNS = ["l_um", "vsb_v", "vds_v", "vgs_v", "id_a", "gm_s", "gds_s", "gmb_s",
-           "cgg_f", "cgd_f", "vth_v", "eps", "kf_v2um2"]
+           "cgg_f", "cgd_f", "vth_v", "eps", "eps_hz", "kf_v2um2"]
 UNITS = {
     "l_um":     "channel length (um)",
     "vsb_v":    "|VSB| (V)",
@@ -30,10 +30,21 @@ UNITS = {
     "cgg_f":    "gate capacitance with both overlaps, per um of width (F/um)",
     "cgd_f":    "gate-drain capacitance with its overlap, per um of width (F/um)",
     "vth_v":    "|VTH| (V)",
-    "eps":      "thermal-noise factor, drain noise 4kT*eps*gm from .noise at 1 GHz",
+    "eps":      "thermal-noise factor, drain noise 4kT*eps*gm from .noise less its flicker part",
+    "eps_hz":   "frequency at which eps was read (Hz); nan where fT/10 lies below the noise band",
     "kf_v2um2": "input-referred flicker noise at 1 Hz times W*L (V^2*um^2/Hz)",
 }
 OP = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgd", "cgso", "cgdo")
+
+# eps is read inside the band that the noise bench integrates and below a
+# tenth of the point's fT. Above that a long device's drain noise rises with
+# frequency (a 1/2 um SG13G2 PMOS gives eps 10.2 at 1 GHz against 1.37 at
+# 10 MHz), and the bench never sees that part.
+NOISE_BAND = (1e5, 1e7)         # Hz
+NOISE_SWEEP = (2, 1.0, 1e7)     # points a decade, first and last frequency (Hz)
+FT_SHARE    = 0.1
+BLANK       = ("eps", "eps_hz")  # columns left nan where no frequency qualifies
+ROUNDING    = 2e-3               # relative, for values written to four digits
 
 # The off-state table holds the drain current of a switch that is held off,
 # with its gate driven past its source by vgs_off_v; a bias switch whose gate
@@ -117,6 +128,27 @@ def _size(kit, value_um):
     return f"{value_um * kit['size_scale']:.6g}"
 
 
+def noise_frequencies():
+    per_decade, first, last = NOISE_SWEEP
+    count = int(round(math.log10(last / first) * per_decade)) + 1
+    return [first * 10 ** (index / per_decade) for index in range(count)]
+
+
+def band_indices():
+    """Indices of the sweep's frequencies that lie inside the noise band."""
+    low, high = NOISE_BAND
+    return [index for index, frequency in enumerate(noise_frequencies())
+            if low * (1 - ROUNDING) <= frequency <= high * (1 + ROUNDING)]
+
+
+def read_frequency(ft):
+    """The highest frequency of the sweep inside the noise band and at most a
+    tenth of fT, or None where fT/10 lies below the band."""
+    frequencies = noise_frequencies()
+    allowed = [frequencies[index] for index in band_indices() if frequencies[index] <= FT_SHARE * ft]
+    return max(allowed) if allowed else None
+
+
 # ------------------------------------------------------------------
 # Sweep deck
 # ------------------------------------------------------------------
@@ -156,10 +188,17 @@ def sweep_deck(kit, device, process, temp):
             lines += ["let step = 0", f"while step <= {steps}",
                       f"  let vgate = {sign} * step * {table['vgs_step']:g}",
                       "  alter vg dc = $&vgate"]
+            per_decade, first, last = NOISE_SWEEP
+            reads = band_indices()
             for index in range(len(lengths)):
-                lines += [f"  noise v(n{index}) vg lin 2 1 1e9", "  setplot previous",
-                          "  let flicker = onoise_spectrum[0]", "  let thermal = onoise_spectrum[1]",
-                          f"  echo \"noise {vsb:g} {vds:g} $&step {index} $&flicker $&thermal\"",
+                flicker = kit["tables"]["flicker"].format(instance=f"xm{index}", spice=entry["spice"])
+                lines += [f"  noise v(n{index}) vg dec {per_decade} {first:g} {last:g} 1", "  setplot previous",
+                          "  let total = onoise_spectrum", f"  let flicker = {flicker}",
+                          "  let f0 = flicker[0]"]
+                for read in reads:
+                    lines += [f"  let t{read} = total[{read}]", f"  let f{read} = flicker[{read}]"]
+                values = " ".join(f"$&t{read} $&f{read}" for read in reads)
+                lines += [f"  echo \"noise {vsb:g} {vds:g} $&step {index} $&f0 {values}\"",
                           "  destroy all", "  setplot const"]
             lines += ["  let step = step + 1", "end"]
     off = off_grid(kit, device)
@@ -207,17 +246,21 @@ def assemble(kit, device, temp, sweep_text, log_text):
         raise BedcolError(f"sweep: {len(blocks)} points, expected {len(vsb_list) * len(vds_list) * points}")
     op = np.array(blocks).reshape(len(vsb_list), len(vds_list), points, len(lengths), len(OP))
 
-    noise = np.full((len(vsb_list), len(vds_list), points, len(lengths), 2), np.nan)
+    # per point: flicker at the first frequency, then total and flicker at each read
+    reads = band_indices()
+    frequencies = noise_frequencies()
+    noise = np.full((len(vsb_list), len(vds_list), points, len(lengths), 1 + 2 * len(reads)), np.nan)
     for line in log_text.splitlines():
         if not line.startswith("noise "):
             continue
         words = line.split()
-        if len(words) != 7:
+        if len(words) != 6 + 2 * len(reads):
             raise BedcolError(f"noise: unparsed line: {line}")
-        vsb, vds, step, index, flicker, thermal = _floats(words[1:], "noise")
-        noise[vsb_list.index(vsb), vds_list.index(vds), int(step), int(index)] = (flicker, thermal)
+        vsb, vds, step, index, *values = _floats(words[1:], "noise")
+        noise[vsb_list.index(vsb), vds_list.index(vds), int(step), int(index)] = values
     if np.isnan(noise).any():
-        raise BedcolError(f"noise: {int(np.isnan(noise).sum()) // 2} points missing from the log")
+        missing = int(np.isnan(noise).any(axis=-1).sum())
+        raise BedcolError(f"noise: {missing} points missing from the log")
 
     width = table["width"]
     four_kt = 4 * BOLTZMANN * (temp + 273.15)
@@ -228,13 +271,23 @@ def assemble(kit, device, temp, sweep_text, log_text):
                 vgs = step * table["vgs_step"]
                 for index, length in enumerate(lengths):
                     current, gm, gds, gmb, vth, cgg, cgd, cgso, cgdo = op[a, b, step, index]
-                    flicker, thermal = noise[a, b, step, index]
+                    flicker, *spectrum = noise[a, b, step, index]
                     gm = abs(gm)
-                    eps = thermal ** 2 / (four_kt * gm) if gm > 0 else 0.0
-                    kf = max(flicker ** 2 - thermal ** 2, 0.0) / gm ** 2 * width * length if gm > 0 else 0.0
+                    gate = abs(cgg) + abs(cgso) + abs(cgdo)
+                    frequency = read_frequency(gm / (2 * math.pi * gate)) if gm > 0 and gate > 0 else None
+                    eps = read_hz = math.nan
+                    if frequency is not None:
+                        slot = reads.index(frequencies.index(frequency))
+                        total, part = spectrum[2 * slot], spectrum[2 * slot + 1]
+                        thermal = total ** 2 - part ** 2
+                        if thermal <= 0:
+                            raise BedcolError(f"noise: no thermal part at {frequency:g} Hz, L {length:g} um, "
+                                              f"VDS {vds:g} V, VGS {vgs:g} V")
+                        eps, read_hz = thermal / (four_kt * gm), frequency
+                    kf = flicker ** 2 / gm ** 2 * width * length if gm > 0 else 0.0
                     rows.append([length, vsb, vds, vgs, abs(current) / width, gm / width, abs(gds) / width,
-                                 abs(gmb) / width, (abs(cgg) + abs(cgso) + abs(cgdo)) / width,
-                                 (abs(cgd) + abs(cgdo)) / width, abs(vth), eps, kf])
+                                 abs(gmb) / width, gate / width, (abs(cgd) + abs(cgdo)) / width, abs(vth),
+                                 eps, read_hz, kf])
     return rows
 
 
@@ -295,7 +348,8 @@ def write_table(path, kit, device, process, temp, rows):
         f"# {entry['spice']} gm/ID table, kit {kit['name']}, process {process}, {temp:g} C",
         f"# Generated by bedcol/tables.py ('bedcol tables {kit['name']}'); do not edit.",
         f"# model file {grid(kit, device).get('models', kit['models'])}, section {kit['sections'][process]}",
-        f"# width {grid(kit, device)['width']:g} um, ngspice 45 DC sweeps and .noise at 1 Hz and 1 GHz",
+        f"# width {grid(kit, device)['width']:g} um, ngspice 45 DC sweeps, and .noise from 1 Hz to 10 MHz with eps read "
+        f"at 0.1 to 10 MHz, below fT/10",
     ]
     header += [f"# {name:9s} {UNITS[name]}" for name in COLUMNS]
     lines = header + ["\t".join(COLUMNS)]
@@ -337,6 +391,7 @@ class Table:
                 "vth":    lambda: data["vth_v"],
                 "vgs":    lambda: np.broadcast_to(self.vgs, data["id_a"].shape),
                 "eps":    lambda: data["eps"],
+                "eps_hz": lambda: data["eps_hz"],
                 "kf":     lambda: data["kf_v2um2"],
             }
         if name not in derived:
@@ -358,7 +413,7 @@ class Table:
                 continue
             upper = int(np.clip(np.searchsorted(grid, point), 1, len(grid) - 1))
             share = (point - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
-            values = values[upper - 1] * (1 - share) + values[upper] * share
+            values = _blend(values[upper - 1], values[upper], share)
         return values
 
     def lookup(self, name, length, vds, vsb=0.0, **given):
@@ -371,9 +426,11 @@ class Table:
         if key == "vgs":
             if not self.vgs[0] - 1e-9 <= target <= self.vgs[-1] + 1e-9:
                 raise BedcolError(f"{self.path}: VGS {target:g} is outside the table")
-            return float(np.interp(target, self.vgs, y))
+            return self._filled(name, float(np.interp(target, self.vgs, y)), length, vds, f"VGS {target:g} V")
         x = self._curve(key, length, vds, vsb)
-        usable = np.isfinite(x) & np.isfinite(y) & (self.vgs > 0)
+        usable = np.isfinite(x) & (self.vgs > 0)
+        if name not in BLANK:
+            usable &= np.isfinite(y)
         xs, ys = x[usable], y[usable]
         # Pick the crossing on the strong-inversion side of the curve's extreme, so a
         # gm/ID that rises and falls gives the higher-current solution.
@@ -381,11 +438,28 @@ class Table:
             low, high = xs[index - 1], xs[index]
             if min(low, high) <= target <= max(low, high) and low != high:
                 share = (target - low) / (high - low)
-                return float(ys[index - 1] + share * (ys[index] - ys[index - 1]))
+                value = float(ys[index - 1] + share * (ys[index] - ys[index - 1]))
+                return self._filled(name, value, length, vds, f"{key} {target:g}")
         raise BedcolError(f"{self.path}: {key} {target:g} is not reached at L {length:g} um, VDS {vds:g} V")
+
+    def _filled(self, name, value, length, vds, where):
+        if math.isnan(value) and name in BLANK:
+            raise BedcolError(f"{self.path}: no eps at L {length:g} um, VDS {vds:g} V, {where}, "
+                              f"because fT/10 lies below the noise band there")
+        return value
 
     def value(self, name, length, vds, vgs, vsb=0.0):
         return self.lookup(name, length, vds, vsb, vgs=vgs)
+
+
+def _blend(lower, upper, share):
+    """Linear interpolation that takes a grid line whole when the point lies on it,
+    so that a blank value on the far line does not spread."""
+    if share <= 0:
+        return lower
+    if share >= 1:
+        return upper
+    return lower * (1 - share) + upper * share
 
 
 def _rows(path, lines, body, columns):
@@ -402,12 +476,15 @@ def _rows(path, lines, body, columns):
     return rows
 
 
-def _grid(path, rows):
-    """The rows sorted onto the grid of their first four columns, which they must fill."""
+def _grid(path, rows, blank=()):
+    """The rows sorted onto the grid of their first four columns, which they must fill.
+    Only the columns given in blank may hold nan."""
     if not rows:
         raise BedcolError(f"{path}: no rows")
     array = np.array(rows)
-    if not np.isfinite(array).all():
+    finite = np.isfinite(array)
+    finite[:, list(blank)] |= np.isnan(array[:, list(blank)])
+    if not finite.all():
         raise BedcolError(f"{path}: a value is not a finite number")
     axes = [np.unique(array[:, column]) for column in range(4)]
     shape = tuple(len(axis) for axis in axes)
@@ -442,9 +519,31 @@ def read_table(path):
     if not body or body[0].split("\t") != COLUMNS:
         raise BedcolError(f"{path}: the column line must be {' '.join(COLUMNS)}")
     rows = _rows(path, lines, body, COLUMNS)
-    array, axes, shape = _grid(path, rows)
+    array, axes, shape = _grid(path, rows, [COLUMNS.index(name) for name in BLANK])
     data = {name: array[:, column].reshape(shape) for column, name in enumerate(COLUMNS) if column >= 4}
+    _check_reads(path, array)
     return Table(path, kit, spice, process, temp, *axes, data)
+
+
+def _check_reads(path, array):
+    """Every eps must have been read inside the noise band and at most a tenth of
+    its point's fT, and a blank eps goes with a blank frequency."""
+    column = {name: array[:, COLUMNS.index(name)] for name in COLUMNS}
+    blank = np.isnan(column["eps"])
+    if (blank != np.isnan(column["eps_hz"])).any():
+        raise BedcolError(f"{path}: eps and eps_hz must be blank together")
+    low, high = NOISE_BAND
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ft = column["gm_s"] / (2 * math.pi * column["cgg_f"])
+    read = column["eps_hz"]
+    outside = ~blank & ((read < low * (1 - ROUNDING)) | (read > high * (1 + ROUNDING)))
+    fast = ~blank & ~(read <= FT_SHARE * ft * (1 + ROUNDING))
+    for rows, words in ((outside, "outside the noise band"), (fast, "above fT/10")):
+        if rows.any():
+            row = int(np.flatnonzero(rows)[0])
+            raise BedcolError(f"{path}: eps read at {read[row]:g} Hz, {words} (fT/10 {FT_SHARE * ft[row]:.4g} Hz), at "
+                              f"L {column['l_um'][row]:g} um, VSB {column['vsb_v'][row]:g} V, "
+                              f"VDS {column['vds_v'][row]:g} V, VGS {column['vgs_v'][row]:g} V")
 
 
 @dataclass

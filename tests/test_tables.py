@@ -17,7 +17,7 @@ TEMP = 27.0
 WIDTH = 2.0
 VTH = 0.3
 SLOPE = 0.04          # n*UT of the weak-inversion exponential (V)
-HEADER_LINES = 17     # title, three notes and one line per column
+HEADER_LINES = 18     # title, three notes and one line per column
 
 
 # ------------------------------------------------------------------
@@ -57,9 +57,16 @@ def rows(kit):
                 vgs = step * grid["vgs_step"]
                 for length in grid["lengths"]:
                     current, gm, gds = drain(length, vds, vgs)
+                    gate = gate_capacitance(length)
+                    frequency = tables.read_frequency(gm / (2 * math.pi * gate))
+                    eps, read = (0.8 + vgs, frequency) if frequency else (math.nan, math.nan)
                     result.append([length, vsb, vds, vgs, current, gm, gds, 0.2 * gm,
-                                   (1.0 + 1.5 * length) * 1e-15, 0.3e-15, VTH, 0.8 + vgs, 1e-10])
+                                   gate, 0.3e-15, VTH, eps, read, 1e-10])
     return result
+
+
+def gate_capacitance(length):
+    return (1.0 + 1.5 * length) * 1e-15
 
 
 def leak(length, vds, vgs_off):
@@ -107,7 +114,7 @@ def test_values_round_trip_to_four_digits(kit, tmp_path):
         c = list(table.vds).index(row[2])
         d = int(np.argmin(abs(table.vgs - row[3])))
         for column, name in enumerate(tables.COLUMNS[4:], 4):
-            assert table.data[name][a, 0, c, d] == rounded(row[column]), name
+            assert np.array_equal(table.data[name][a, 0, c, d], rounded(row[column]), equal_nan=True), name
 
 
 def test_lookup_at_a_grid_point_gives_the_grid_value(kit, tmp_path):
@@ -219,8 +226,8 @@ GARBLED = {
     "garbled title":   (_drop_process, "garbled title line"),
     "column line":     (_rename_column, "the column line must be l_um vsb_v"),
     "no rows":         (_keep_column_line, "no rows"),
-    "non-number":      (lambda lines: _field(lines, HEADER_LINES + 3, 5, "1.2.3"), r":21: unparsed line"),
-    "missing column":  (_short_row, ":21: 12 columns, expected 13"),
+    "non-number":      (lambda lines: _field(lines, HEADER_LINES + 3, 5, "1.2.3"), r":22: unparsed line"),
+    "missing column":  (_short_row, ":22: 13 columns, expected 14"),
     "missing point":   (lambda lines: lines.pop(HEADER_LINES + 5),
                         "19 rows do not fill the grid of 2 x 1 x 2 x 5 points"),
     "extra point":     (lambda lines: lines.append(lines[-1]),
@@ -265,6 +272,140 @@ def test_load_refuses_an_unknown_device(tmp_path):
 
 
 # ------------------------------------------------------------------
+# Noise factor
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("ft, frequency", [
+    (1.0001e6, 1e5), (0.9999e6, None), (5e7, 10 ** 6.5), (3.2e7, 10 ** 6.5), (3.15e7, 1e6), (1e12, 1e7),
+])
+def test_read_frequency_lies_in_the_band_and_under_a_tenth_of_ft(ft, frequency):
+    found = tables.read_frequency(ft)
+    assert found == (None if frequency is None else pytest.approx(frequency))
+
+
+def test_sweep_deck_reads_the_noise_band_and_the_flicker_part(kit):
+    deck = tables.sweep_deck(kit, DEVICE, PROCESS, TEMP)
+    assert "noise v(n0) vg dec 2 1 1e+07 1" in deck
+    assert f"let flicker = onoise.m.xm1.m{SPICE}.1overf" in deck
+    # 0.1, 0.316, 1, 3.16 and 10 MHz are the 11th to 15th of the sweep's points
+    assert "$&f0 $&t10 $&f10 $&t11 $&f11 $&t12 $&f12 $&t13 $&f13 $&t14 $&f14" in deck
+
+
+def _noise_log(kit, total, flicker, first_flicker=1e-9):
+    """A sweep's data file and log with one total and flicker density at every read."""
+    grid = tables.grid(kit, DEVICE)
+    points = round(grid["vgs_max"] / grid["vgs_step"]) + 1
+    sweep, log = [], []
+    for vsb in grid["vsb"]:
+        for vds in grid["vds"]:
+            for step in range(points):
+                vgs = step * grid["vgs_step"]
+                op = []
+                for length in grid["lengths"]:
+                    current, gm, gds = drain(length, vds, vgs)
+                    op += [current * WIDTH, gm * WIDTH, gds * WIDTH, 0.2 * gm * WIDTH, VTH,
+                           gate_capacitance(length) * WIDTH, 0.3e-15 * WIDTH, 0.0, 0.0]
+                sweep.append(" ".join(f"{value:g}" for value in [vgs] + op))
+                for index in range(len(grid["lengths"])):
+                    reads = " ".join(f"{total:g} {flicker:g}" for _ in tables.band_indices())
+                    log.append(f"noise {vsb:g} {vds:g} {step} {index} {first_flicker:g} {reads}")
+    return "\n".join(sweep), "\n".join(log)
+
+
+def test_assemble_takes_the_flicker_part_out_of_eps(kit):
+    sweep, log = _noise_log(kit, total=5e-12, flicker=3e-12)
+    found = tables.assemble(kit, DEVICE, TEMP, sweep, log)
+    grid = tables.grid(kit, DEVICE)
+    points = round(grid["vgs_max"] / grid["vgs_step"]) + 1
+    # VDS 0.3 V, VGS 0.6 V, L 0.5 um: the fourth step of the first VDS, first length
+    row = found[(3 * len(grid["lengths"]))]
+    assert row[:4] == [0.5, 0.0, 0.3, pytest.approx(0.6)]
+    gm = drain(0.5, 0.3, 0.6)[1] * WIDTH
+    assert row[11] == pytest.approx(16e-24 / (4 * tables.BOLTZMANN * (TEMP + 273.15) * gm))
+    assert row[12] == 1e7
+    # VGS 0 has fT/10 under the band, so eps and its frequency are blank
+    assert math.isnan(found[0][11]) and math.isnan(found[0][12])
+    assert len(found) == len(grid["vsb"]) * len(grid["vds"]) * points * len(grid["lengths"])
+
+
+def test_assemble_refuses_a_read_with_no_thermal_part(kit):
+    sweep, log = _noise_log(kit, total=3e-12, flicker=3e-12)
+    with pytest.raises(BedcolError, match="no thermal part at 1e.07 Hz"):
+        tables.assemble(kit, DEVICE, TEMP, sweep, log)
+
+
+def test_assemble_refuses_a_missing_or_garbled_noise_line(kit):
+    sweep, log = _noise_log(kit, total=5e-12, flicker=3e-12)
+    with pytest.raises(BedcolError, match="noise: 1 points missing from the log"):
+        tables.assemble(kit, DEVICE, TEMP, sweep, log.rsplit("\n", 1)[0])
+    short = log.rsplit(" ", 1)[0]
+    with pytest.raises(BedcolError, match="noise: unparsed line"):
+        tables.assemble(kit, DEVICE, TEMP, sweep, short)
+
+
+def _set_read(lines, vgs, column, text):
+    """Rewrite one column of every row at a gate voltage."""
+    for index in range(HEADER_LINES + 1, len(lines)):
+        if float(lines[index].split("\t")[3]) == vgs:
+            _field(lines, index, column, text)
+
+
+READS = {
+    "above ft": (lambda lines: (_set_read(lines, 0.2, 11, "1.2"), _set_read(lines, 0.2, 12, "1e+05")),
+                 r"eps read at 100000 Hz, above fT/10 \(fT/10 \d\.\d+e\+0[34] Hz\), at L 0.5 um"),
+    "under band": (lambda lines: _set_read(lines, 0.4, 12, "5e+04"), "eps read at 50000 Hz, outside the noise band"),
+    "over band": (lambda lines: _set_read(lines, 0.4, 12, "2e+07"), "eps read at 2e.07 Hz, outside the noise band"),
+    "eps alone": (lambda lines: _set_read(lines, 0.2, 11, "1.2"), "eps and eps_hz must be blank together"),
+    "frequency alone": (lambda lines: _set_read(lines, 0.4, 12, "nan"), "eps and eps_hz must be blank together"),
+}
+
+
+@pytest.mark.parametrize("case", READS)
+def test_table_refuses_an_eps_read_out_of_its_band(kit, tmp_path, case):
+    edit, message = READS[case]
+    path = write(kit, tmp_path)
+    lines = path.read_text().splitlines()
+    edit(lines)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BedcolError, match=message):
+        tables.read_table(path)
+
+
+def test_table_takes_a_read_just_under_a_tenth_of_ft(kit, tmp_path):
+    # At VGS 0.2 V and L 0.5 um fT is 2e-9/0.5/0.04 * e^-2.5 / (2 pi 1.75 fF), about 30 kHz
+    table_rows = rows(kit)
+    for row in table_rows:
+        if row[3] == pytest.approx(0.2):
+            row[8] = row[5] / (2 * math.pi * 1e6) * 0.999
+            row[11], row[12] = 1.1, 1e5
+    table = tables.read_table(write(kit, tmp_path, table_rows=table_rows))
+    assert table.lookup("eps", 0.5, 0.3, vgs=0.2) == pytest.approx(1.1)
+
+
+def test_lookup_refuses_an_eps_where_ft_is_too_low(kit, tmp_path):
+    table = tables.read_table(write(kit, tmp_path))
+    assert table.lookup("eps", 1.0, 0.6, vgs=0.4) == pytest.approx(1.2)
+    with pytest.raises(BedcolError, match="no eps at L 1 um, VDS 0.6 V, VGS 0.2 V"):
+        table.lookup("eps", 1.0, 0.6, vgs=0.2)
+    with pytest.raises(BedcolError, match="no eps at L 1 um, VDS 0.6 V, VGS 0.3 V"):
+        table.lookup("eps", 1.0, 0.6, vgs=0.3)
+    with pytest.raises(BedcolError, match="no eps at L 1 um, VDS 0.6 V, gm_id 22"):
+        table.lookup("eps", 1.0, 0.6, gm_id=22.0)
+
+
+def test_lookup_on_a_grid_line_ignores_a_blank_on_the_next(kit, tmp_path):
+    # Blank the eps of VDS 0.6 V at VGS 0.4 V; a look-up on VDS 0.3 V must not see it.
+    table_rows = rows(kit)
+    for row in table_rows:
+        if row[2] == 0.6 and row[3] == pytest.approx(0.4):
+            row[11] = row[12] = math.nan
+    table = tables.read_table(write(kit, tmp_path, table_rows=table_rows))
+    assert table.lookup("eps", 1.0, 0.3, vgs=0.4) == pytest.approx(1.2)
+    with pytest.raises(BedcolError, match="no eps"):
+        table.lookup("eps", 1.0, 0.45, vgs=0.4)
+
+
+# ------------------------------------------------------------------
 # Table check
 # ------------------------------------------------------------------
 
@@ -287,17 +428,20 @@ def test_check_point_lies_on_the_grid(kit):
     assert tables_check.point(kit, DEVICE) == {"length": 1.0, "vds": 0.6, "vsb": 0.0, "vgs": 0.4}
 
 
-def printed(kit, tmp_path, id_scale=1.0, off_scale=1.0):
+def printed(kit, tmp_path, id_scale=1.0, off_scale=1.0, cgg_scale=1.0):
     """What a fresh run would print if it agreed with the table at the check point."""
     table = tables.load("sky130", DEVICE, PROCESS, TEMP, tmp_path)
     at = tables_check.point(kit, DEVICE)
     gm = table.lookup("gm_w", **at) * WIDTH
-    noise = math.sqrt(4 * tables.BOLTZMANN * (TEMP + 273.15) * gm * table.lookup("eps", **at))
+    thermal = 4 * tables.BOLTZMANN * (TEMP + 273.15) * gm * table.lookup("eps", **at)
+    # a flicker part as large as the thermal one, which the check must take out
+    flicker = math.sqrt(thermal)
     off = tables.load_off("sky130", DEVICE, PROCESS, TEMP, tmp_path)
     at_off = tables_check.off_point(kit, DEVICE)
     leaked = off.leak(at_off["length"], at_off["vds"], at_off["vgs_off"], at_off["vsb"]) * WIDTH
-    return {"id0": table.lookup("id_w", **at) * WIDTH * id_scale, "gm0": gm, "noise0": noise,
-            "off0": leaked * off_scale}
+    return {"id0": table.lookup("id_w", **at) * WIDTH * id_scale, "gm0": gm,
+            "cgg0": gate_capacitance(at["length"]) * WIDTH * cgg_scale,
+            "noise0": math.sqrt(thermal + flicker ** 2), "flicker0": flicker, "off0": leaked * off_scale}
 
 
 def test_compare_passes_a_run_that_agrees(kit, tmp_path):
@@ -314,6 +458,32 @@ def test_compare_fails_a_current_three_percent_off(kit, tmp_path):
     assert [result.passed for result in results] == [False, True, True, True]
 
 
+def test_compare_takes_the_flicker_part_out_of_eps(kit, tmp_path):
+    write(kit, tmp_path)
+    figures = printed(kit, tmp_path)
+    assert tables_check.compare(kit, PROCESS, TEMP, figures, tmp_path)[2].passed
+    figures["flicker0"] = 0.0
+    eps = tables_check.compare(kit, PROCESS, TEMP, figures, tmp_path)[2]
+    assert eps.fresh == pytest.approx(2 * eps.tabled) and not eps.passed
+
+
+@pytest.mark.parametrize("scale, refused", [(1.01, True), (0.99, False)])
+def test_compare_refuses_a_read_above_the_fresh_run_s_ft(kit, tmp_path, scale, refused):
+    # At the check point the table reads eps at 10 MHz. A fresh gate capacitance
+    # that puts fT/10 just under that frequency must fail the check.
+    write(kit, tmp_path)
+    table = tables.load("sky130", DEVICE, PROCESS, TEMP, tmp_path)
+    at = tables_check.point(kit, DEVICE)
+    assert table.lookup("eps_hz", **at) == 1e7
+    ft = table.lookup("gm_w", **at) / (2 * math.pi * gate_capacitance(at["length"]))
+    figures = printed(kit, tmp_path, cgg_scale=ft / 1e8 * scale)
+    if refused:
+        with pytest.raises(BedcolError, match="reads eps at 1e.07 Hz, above fT/10 of the fresh run"):
+            tables_check.compare(kit, PROCESS, TEMP, figures, tmp_path)
+    else:
+        assert all(result.passed for result in tables_check.compare(kit, PROCESS, TEMP, figures, tmp_path))
+
+
 @pytest.mark.parametrize("scale, passed", [(1.021, False), (0.979, False), (1.019, True), (0.981, True)])
 def test_compare_holds_the_off_current_to_two_percent(kit, tmp_path, scale, passed):
     write(kit, tmp_path)
@@ -321,7 +491,7 @@ def test_compare_holds_the_off_current_to_two_percent(kit, tmp_path, scale, pass
     assert [result.passed for result in results] == [True, True, True, passed]
 
 
-@pytest.mark.parametrize("missing", ["id0", "gm0", "noise0", "off0"])
+@pytest.mark.parametrize("missing", ["id0", "gm0", "cgg0", "noise0", "flicker0", "off0"])
 def test_compare_refuses_a_run_that_printed_no_figure(kit, tmp_path, missing):
     write(kit, tmp_path)
     figures = printed(kit, tmp_path)
@@ -339,7 +509,8 @@ def test_compare_refuses_a_run_that_printed_zero_gm(kit, tmp_path):
 
 def test_compare_refuses_a_missing_table(kit, tmp_path):
     with pytest.raises(BedcolError, match="no such gm/ID table"):
-        tables_check.compare(kit, PROCESS, TEMP, {"id0": 1.0, "gm0": 1.0, "noise0": 1.0, "off0": 1.0}, tmp_path)
+        tables_check.compare(kit, PROCESS, TEMP, {"id0": 1.0, "gm0": 1.0, "cgg0": 1.0, "noise0": 1.0,
+                                                  "flicker0": 0.0, "off0": 1.0}, tmp_path)
 
 
 def test_compare_refuses_a_missing_off_state_table(kit, tmp_path):
@@ -353,7 +524,7 @@ def printed_without_off(kit, tmp_path):
     table = tables.load("sky130", DEVICE, PROCESS, TEMP, tmp_path)
     at = tables_check.point(kit, DEVICE)
     return {"id0": table.lookup("id_w", **at) * WIDTH, "gm0": table.lookup("gm_w", **at) * WIDTH,
-            "noise0": 1e-9, "off0": 1e-15}
+            "cgg0": gate_capacitance(at["length"]) * WIDTH, "noise0": 1e-9, "flicker0": 0.0, "off0": 1e-15}
 
 
 def test_off_point_lies_on_the_grid(kit):
