@@ -111,8 +111,13 @@ def _device(table, kit, device, w, l, vds, vsb=0.0, noise=False, **given):
 
 
 def unit_capacitance(kit, passives):
+    """One capacitor unit at a passive corner named as the kit names it, or at the
+    typical values where the corner names none."""
     mim = kit["devices"]["mim"]
-    corner = passives if passives in ("high", "low") else "typical"
+    corner = passives or "typical"
+    if corner not in mim["ca_ff_um2"] or corner not in mim["grow_um"]:
+        known = ", ".join(name for name in mim["ca_ff_um2"] if name != "typical")
+        raise BedcolError(f"kit '{kit['name']}' has no passive corner '{passives}' (known: {known})")
     grow = mim["grow_um"][corner]
     return mim["ca_ff_um2"][corner] * (mim["unit_w"] + grow) * (mim["unit_l"] + grow) * 1e-15
 

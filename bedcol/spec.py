@@ -125,11 +125,14 @@ def load(kit, root="."):
     for part in _read(path, set(), root):
         for entry in part.get("corner", []):
             try:
-                passives = entry.get("res", "")
+                passives = entry.get("cap", "")
+                if not isinstance(passives, str):
+                    raise TypeError
                 corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
                                       float(entry["temp"]), passives))
             except (KeyError, TypeError, ValueError):
-                raise BedcolError(f"{path}: corner {entry.get('name', '?')} lacks a process, vdd or temp") from None
+                raise BedcolError(f"{path}: corner {entry.get('name', '?')} lacks a process, vdd or temp, or its cap "
+                                  "is not a name") from None
         for entry in part.get("spec", []):
             if "name" not in entry or "figure" not in entry:
                 raise BedcolError(f"{path}: a [[spec]] row lacks its name or figure")

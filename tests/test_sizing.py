@@ -8,7 +8,7 @@ import math
 
 import pytest
 
-from bedcol import BedcolError, config as config_file, sizing, spec as spec_file
+from bedcol import BedcolError, config as config_file, kits, sizing, spec as spec_file
 
 from conftest import CASES, ROOT
 
@@ -287,3 +287,52 @@ def test_switch_terms_add_up_to_the_slice_figure(context, design):
     assert point["out_per_vdd"] == pytest.approx(sum(terms.values()))
     # the auto-zero NMOS takes more channel charge as vdd rises, the bias PMOS less
     assert point["supply_charge_fc"]["sw_az_n"] < 0 < point["supply_charge_fc"]["sw_bp_p"]
+
+
+# ------------------------------------------------------------------
+# Passive corners by the kit's own names
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit_name, passives, ff_um2, grow", [
+    ("sky130", "", 2.0, 0.15), ("sky130", "high", 2.23, 0.245), ("sky130", "low", 1.78, 0.055),
+    ("sg13g2", "", 1.5, 0.05), ("sg13g2", "wcs", 1.65, 0.05), ("sg13g2", "bcs", 1.35, 0.05),
+])
+def test_unit_capacitance_at_each_kit_s_passive_corner(kit_name, passives, ff_um2, grow):
+    kit = kits.load(kit_name)
+    mim = kit["devices"]["mim"]
+    expected = ff_um2 * (mim["unit_w"] + grow) * (mim["unit_l"] + grow) * 1e-15
+    assert sizing.unit_capacitance(kit, passives) == pytest.approx(expected)
+
+
+def test_sg13g2_wcs_unit_is_the_kit_s_figure():
+    # 1.65 fF/um2 on a 5.77 um square: 54.93 fF, against 49.94 fF typical
+    kit = kits.load("sg13g2")
+    assert sizing.unit_capacitance(kit, "wcs") * 1e15 == pytest.approx(54.93, abs=0.01)
+    assert sizing.unit_capacitance(kit, "") * 1e15 == pytest.approx(49.94, abs=0.01)
+
+
+@pytest.mark.parametrize("kit_name, passives", [
+    ("sky130", "wcs"), ("sky130", "bcs"), ("sky130", "High"), ("sky130", "nokit"),
+    ("sg13g2", "high"), ("sg13g2", "low"), ("sg13g2", "wcs "), ("sg13g2", "typ"),
+])
+def test_unknown_passive_corner_is_refused(kit_name, passives):
+    with pytest.raises(BedcolError, match=f"kit '{kit_name}' has no passive corner '{passives}' \\(known: "):
+        sizing.unit_capacitance(kits.load(kit_name), passives)
+
+
+@pytest.mark.parametrize("kit_name, names", [("sky130", ["", "high", "low"]), ("sg13g2", ["", "wcs", "bcs"])])
+def test_locked_corners_name_passives_the_kit_knows(kit_name, names):
+    spec = spec_file.load(kit_name, ROOT)
+    assert [corner.passives for corner in spec.corners] == names
+    kit = kits.load(kit_name)
+    values = [sizing.unit_capacitance(kit, corner.passives) for corner in spec.corners]
+    assert values[1] > values[0] > values[2]
+
+
+def test_corner_whose_cap_is_not_a_name_is_refused(tmp_path):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / "colamp_sg13g2.toml").write_text(
+        '[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.08\ntemp = 85\nres = "wcs"\ncap = ["wcs"]\n')
+    with pytest.raises(BedcolError, match="corner ss_hot lacks a process, vdd or temp, or its cap is not a name"):
+        spec_file.load("sg13g2", tmp_path)
