@@ -64,6 +64,9 @@ def _tables(arguments):
 def _size(arguments):
     from bedcol import sizing
     config = config_file.load(arguments.config, need_design=False)
+    if arguments.design:
+        print(sizing.predicted_table(sizing.predict(config, arguments.design)))
+        return 0
     if config.sizing != "sized":
         raise BedcolError(f"{config.path}: its sizes are fixed, so there is nothing to size")
     path, result = sizing.write(config, log=lambda line: print(line, file=sys.stderr))
@@ -95,6 +98,9 @@ def main(argv=None):
                        ("compare", "hold the design record against signoff's report")):
         command = commands.add_parser(name, help=text)
         command.add_argument("config")
+    command = commands.choices["size"]
+    command.add_argument("--design", metavar="RECORD",
+                         help="print the predictions of a design record's slice at the locked corners, and write nothing")
     arguments = parser.parse_args(argv)
 
     handlers = {"tables": _tables, "size": _size, "compare": _compare}

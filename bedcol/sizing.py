@@ -866,9 +866,19 @@ def _where(spec, row, case, slice_name):
     return case.name
 
 
-def _halved(design):
+AMPLIFIER = ("inv_n", "inv_p", "cas_n", "cas_p")
+
+
+def halved(design, kit):
+    """The design with L of every amplifier device halved, each held at its kit's
+    shortest length."""
     result = copy.deepcopy(design)
-    result["sizes"]["inv_n"]["l"] = design["sizes"]["inv_n"]["l"] / 2
+    for role in AMPLIFIER:
+        if role in result["sizes"]:
+            size = result["sizes"][role]
+            if size["model"] not in kit["devices"]:
+                raise BedcolError(f"kit '{kit['name']}' has no device '{size['model']}' for {role}")
+            size["l"] = max(size["l"] / 2, kit["devices"][size["model"]]["l_min"])
     return result
 
 
@@ -907,7 +917,8 @@ def record(config, root=".", log=print):
         log(f"no design meets every row with the margins; kept the {chosen} design with fewest failures")
     design = results[chosen].design
     full = evaluate(design, context)
-    halved = evaluate(_halved(design), context, rows=[])
+    short = halved(design, kit)
+    halved_result = evaluate(short, context, rows=[])
 
     predictions = []
     slice_name = "col_slice"
@@ -946,7 +957,7 @@ def record(config, root=".", log=print):
         cases[case.name] = _plain(values)
 
     gain_clean = {name: float(values["step.gain_error_pct"]) for name, values in full.figures.items()}
-    gain_halved = {name: float(values["step.gain_error_pct"]) for name, values in halved.figures.items()}
+    gain_halved = {name: float(values["step.gain_error_pct"]) for name, values in halved_result.figures.items()}
     result = {
         "generator": "bedcol/sizing.py",
         "command": f"bedcol size {config.path}",
@@ -963,14 +974,49 @@ def record(config, root=".", log=print):
         "failures": [list(map(str, failure)) for failure in full.failures],
         "cases": cases,
         "halved_l": {
-            "inverter_l_um": design["sizes"]["inv_n"]["l"] / 2,
+            "l_um": {role: short["sizes"][role]["l"] for role in AMPLIFIER if role in short["sizes"]},
             "gain_error_pct": gain_halved,
             "clean_gain_error_pct": gain_clean,
             "worst_pct": max(gain_halved.values()),
+            "supply_current_ua": {name: float(values["step.idd_ua"]) for name, values in halved_result.figures.items()},
             "fails_gain_error": max(gain_halved.values()) > 5,
         },
     }
     return result
+
+
+PREDICTED = (("step.gain_error_pct", "gain error (%)"), ("step.settle_ns", "settling (ns)"),
+             ("step.idd_ua", "supply current (uA)"), ("noise.vn_in_uv", "noise (uV)"),
+             ("$slice.area_um2", "area (um2)"))
+
+
+def predict(config, path, root="."):
+    """The predicted figures of the slice in a design record at each locked corner,
+    from the present tables and equations, without a search."""
+    try:
+        saved = json.loads(Path(path).read_text())
+        design, kit_name = saved["slice"], saved["kit"]
+        design["sizes"], design["units"], design["topology"]
+    except (OSError, ValueError, KeyError, TypeError):
+        raise BedcolError(f"{path}: not a design record") from None
+    if kit_name != config.kit_name:
+        raise BedcolError(f"{path}: a design record of kit '{kit_name}', not '{config.kit_name}'")
+    spec = spec_file.load(config.kit_name, root)
+    context = {"kit": config.kit, "spec": spec, "look": Tables(config.kit_name, root), "bias": config.bias,
+               "pitch": config.pitch_um, "margins": {}}
+    cases = [spec_file.Case(corner, corner.temp, corner.vdd) for corner in spec.corners]
+    try:
+        result = evaluate(design, context, cases, rows=[], switches=False)
+    except (KeyError, TypeError):
+        raise BedcolError(f"{path}: the design record lacks a size or unit") from None
+    return {name: {figure: float(values[figure]) for figure, _ in PREDICTED} for name, values in result.figures.items()}
+
+
+def predicted_table(figures):
+    lines = [f"{'corner':10s}" + "".join(f"{label:>22s}" for _, label in PREDICTED)]
+    for name, values in figures.items():
+        lines.append(f"{name:10s}" + "".join(f"{values[figure]:22.4g}" for figure, _ in PREDICTED))
+    return "\n".join(lines)
 
 
 def _plain(value):
@@ -992,8 +1038,8 @@ def choices(result):
         lines.append(f"{role:10s} {size['model']:10s} {size['w']:7.3g} {size['l']:7.3g} {size['fingers']:7d}")
     units = design["units"]
     lines.append("capacitor units: " + ", ".join(f"{name} {count}" for name, count in units.items()))
-    lines.append(f"inverter L halved to {result['halved_l']['inverter_l_um']:g} um: gain error up to "
-                 f"{result['halved_l']['worst_pct']:.2f} %")
+    lengths = ", ".join(f"{role} {length:g}" for role, length in result["halved_l"]["l_um"].items())
+    lines.append(f"amplifier L halved ({lengths} um): gain error up to {result['halved_l']['worst_pct']:.2f} %")
     return "\n".join(lines)
 
 

@@ -107,3 +107,10 @@ def test_inverter_units_only_with_the_sizing(tmp_path):
     path.write_text('kit = "sky130"\ncolumns = 1\npitch_um = 10.0\n[slice]\nsizing = "fixed"\ninverter_units = 14\n')
     with pytest.raises(BedcolError, match="inverter_units"):
         config_file.load(path, need_design=False)
+
+
+def test_size_of_a_missing_design_record_is_refused(capsys, tmp_path, monkeypatch):
+    (tmp_path / "configs").mkdir()
+    (tmp_path / "configs" / "sg13g2.toml").write_text(Path("configs/sg13g2.toml").read_text())
+    _refused(capsys, tmp_path, monkeypatch, ["size", "configs/sg13g2.toml", "--design", "absent.json"],
+             "absent.json: not a design record")

@@ -336,3 +336,44 @@ def test_corner_whose_cap_is_not_a_name_is_refused(tmp_path):
         '[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.08\ntemp = 85\nres = "wcs"\ncap = ["wcs"]\n')
     with pytest.raises(BedcolError, match="corner ss_hot lacks a process, vdd or temp, or its cap is not a name"):
         spec_file.load("sg13g2", tmp_path)
+
+
+# ------------------------------------------------------------------
+# Predictions of a kept design record
+# ------------------------------------------------------------------
+
+KEPT = CASES / "sg13g2_design_7e0a731.json"
+
+
+def test_predict_gives_every_figure_at_each_locked_corner():
+    config = config_file.load(ROOT / "configs" / "sg13g2.toml", root=ROOT, need_design=False)
+    figures = sizing.predict(config, KEPT, ROOT)
+    assert list(figures) == ["tt", "ss_hot", "ff_cold"]
+    for values in figures.values():
+        assert [name for name, _ in sizing.PREDICTED] == list(values)
+        assert all(math.isfinite(value) and value > 0 for value in values.values())
+    # the wcs unit is 1.1 times the typical one, so ss_hot settles last
+    assert figures["ss_hot"]["step.settle_ns"] > figures["tt"]["step.settle_ns"] > figures["ff_cold"]["step.settle_ns"]
+    table = sizing.predicted_table(figures).splitlines()
+    assert table[0].split()[:3] == ["corner", "gain", "error"] and table[2].startswith("ss_hot")
+
+
+def test_predict_refuses_a_record_of_another_kit(tmp_path):
+    config = config_file.load(CASES / "fixed_sky130.toml", root=ROOT)
+    with pytest.raises(BedcolError, match="a design record of kit 'sg13g2', not 'sky130'"):
+        sizing.predict(config, KEPT, ROOT)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not a design record"),
+    ("{", "not a design record"),
+    ('{"kit": "sg13g2"}', "not a design record"),
+    ('{"kit": "sg13g2", "slice": {"topology": "cascode", "units": {}, "sizes": {}}}', "lacks a size or unit"),
+])
+def test_predict_refuses_a_missing_or_garbled_record(tmp_path, text, message):
+    config = config_file.load(ROOT / "configs" / "sg13g2.toml", root=ROOT, need_design=False)
+    path = tmp_path / "design.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BedcolError, match=message):
+        sizing.predict(config, path, ROOT)
