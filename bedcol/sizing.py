@@ -845,6 +845,8 @@ for _case in ("x", "az", "vbp", "rst", "held"):
     NO_PREDICTION[f"noise_method_{_case}"] = "a check of the noise sources against kT/C or .noise, not a figure of the design"
 for _term in ("x", "az", "vbp", "rst", "inverter", "column", "rst_ss_hot"):
     NO_PREDICTION[f"noise_term_{_term}"] = "a noise term measured over the sizing's own term, so it is the comparison itself"
+for _level in ("124n", "1u12"):
+    NO_PREDICTION[f"bright_pixel_{_level}"] = "a pixel lit past full scale, which the slice's equations do not cover"
 
 
 def _where(spec, row, case, slice_name):

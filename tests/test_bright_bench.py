@@ -6,11 +6,12 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
 
-from bedcol import bright, config as config_file, measure
+from bedcol import bright, config as config_file, measure, sizing
 
 from conftest import CASES, ROOT
 
@@ -274,3 +275,16 @@ def test_levels_and_loads_follow_the_step_bench():
     for line in ("Cout  out  0 500f", "Ccol  col  0 500f", ".include pixel3t.spice", ".include bias.spice",
                  ".options reltol=1e-6"):
         assert line in DECK and line in step
+
+
+# ------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------
+
+def test_each_level_has_a_stretch_row_at_full_scale():
+    signoff = tomllib.loads((ROOT / "signoff" / "colamp_sky130.toml").read_text())
+    rows = {row["figure"]: row for row in signoff["spec"]}
+    for level in bright.LEVELS:
+        row = rows[f"bright.bright_out_{level}_pct"]
+        assert (row["min"], row["stretch"], row["corners"]) == (100, True, ["tt"])
+        assert row["name"] in sizing.NO_PREDICTION
