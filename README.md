@@ -13,7 +13,7 @@ Table 1 lists what is built. Every item not built or not met stands in `signoff/
 | Column slice netlist and layout | sized by `bedcol size` (Section 7) | not built |
 | Step bench (gain error, settling, supply current, dark drift, sink headroom) | built | not built |
 | Crossing study of the step bench (`make crossings`, outside CI) | run on the sized slice, every case met | not built |
-| Noise, offset and PSRR benches, z-domain check, faults | built (Section 8); the PSRR stretch row and two of the three specification faults are missed (`signoff/pending`) | not built |
+| Noise, offset, PSRR and bright-pixel benches, z-domain check, faults | built (Section 8); the PSRR and bright-pixel stretch rows and two of the three specification faults are missed (`signoff/pending`) | not built |
 | gm/ID tables, table check and sizing | built; the sized slice meets every step row | tables and table check built; the sizing finds no design that meets every row (`signoff/pending`) |
 | Bias edge and arrays of 8, 16 and 32 columns | not built | not built |
 | LEF, symbol, Verilog-A model, datasheet | not built | not built |
@@ -250,6 +250,7 @@ Besides the step bench, signoff runs the benches of Table 10 on the extracted sl
 | offset | `benches/offset.sp`, over signoff's 40 mismatch samples at tt | signed vos_mv at the end of phi2 with a zero column step, over the nominal gain | Section 8.1 |
 | psrr | `benches/psrr.sp`, at every corner | psrr_db from a supply step, which stands in for a 1 kHz ripple | `doc/psrr.md` |
 | zdomain | `python -m bedcol.zdomain`, at every corner | the integrator's 16 samples against the finite-gain form | `doc/zdomain.md` |
+| bright | `benches/bright.sp`, at tt | bright_out_124n_pct and bright_out_1u12_pct, the output of a pixel lit through whole periods as a share of full scale | Section 8.3 |
 
 ### 8.1 Offset
 
@@ -268,3 +269,30 @@ Table 11 gives the faults of the specification, each run by signoff's faults che
 
 The figures of cf_doubled and inverter_l_halved come from `signoff sim` of the step bench in patched copies of the slice of 13 inverter units, and that of az_switch_dropped from the offset bench in a patched copy, two samples with the steady-output rule and 40 before it, when the drifting output still gave a sigma of 0.478 mV. On the present slice signoff's faults check caught cf_doubled, az_switch_dropped and noise_power_doubled and found no gain_error item that inverter_l_halved turned from pass to fail (`make check`, CI run of commit c8c3f9f).
 
+### 8.3 Bright Pixel
+
+A pixel lit through whole periods must read at least full scale. No row of the specification names this case, and the bright-pixel bench (`benches/bright.sp`) runs it at tt with the pixel, loads, bias edge and phase buffers of the step bench. The deck runs twice, once at 124 nA and once at 1.12 uA, each run 6 us long: three dark periods for the bias lines, a dark reference period and two lit periods. The light comes on at 3.99 us, in the gap after the dark reference's reset sample, and stays on. The signal sample of the first lit period therefore integrates for 478 ns, and that of the second for 973 ns from the reset before it, while every reset sample integrates for the 493 ns from the release of reset to the end of phi2. A single 10 us run with a dark period between the two photocurrents would be cheaper, but it left the dark output 3 mV off and moved the 1.12 uA share by 1.4 points (`signoff sim signoff/colamp_sky130.toml bright --corner tt` on an uncommitted version of the deck). The two runs take about 16 s on one core (`doc/ci-budget.md`).
+
+Table 12 lists the figures that `benches/bright_post.py` prints for each photocurrent (124n or 1u12 in the name). The step and the share are not printed when the dark period's own column step lies more than 3 mV from zero, or when the signal sample lies less than the 150 mV of full scale below the dark column.
+
+| Figure | Definition |
+|--------|------------|
+| col_dark_124n_v, out_dark_124n_v, dvcol_dark_124n_mv | column at the end of phi1, output at the end of phi2 and column step of the dark reference period |
+| bright_out_124n_pct | output change from the dark period at the end of phi2 as a share of the 300 mV full-scale output, positive toward full scale, in the darker of the two lit periods |
+| bright_dvcol_124n_mv, bright_signal_124n_mv | in that period, the column step less that of the dark period, and how far the signal sample lies below the dark column |
+| bright_out_124n_last_pct | the share in the second lit period |
+
+Table 13 gives the figures at tt (`signoff sim signoff/colamp_sky130.toml bright --corner tt`). In both runs the first lit period is the darker one.
+
+| Photocurrent | Signal sample below dark | CDS step | Output, first lit period | Output, second lit period |
+|--------------|--------------------------|----------|--------------------------|---------------------------|
+| 124 nA  | 376.5 mV | -13.40 mV  | 44.05 %  | 206.39 % |
+| 1.12 uA | 522.7 mV | -124.62 mV | -18.98 % | 98.99 %  |
+
+The pixel reads grey at 124 nA and darker than black at 1.12 uA, because the reset sample follows the discharging photodiode. After the reset in phi2 the photodiode goes on discharging, and by the end of phi2 the column has fallen as far as at the signal sample or further, so the CDS step turns negative. The output lags the falling column by about 95 ns (its final level is the one that the column held at 4.90 us at 124 nA), which is why 124 nA reads 44 % and not the -9 % of its column step alone. Once the light has been on since the previous reset, the signal sample reaches the column's floor, and 124 nA then clips the output beyond full scale while 1.12 uA stays just short of it.
+
+The stretch rows bright_pixel_124n and bright_pixel_1u12 of `signoff/colamp_sky130.toml` hold bright_out_124n_pct and bright_out_1u12_pct to at least 100 % at tt. Both are missed, and signoff prints each as a note of the spec check that gates nothing (`signoff run signoff/colamp_sky130.toml --only spec`). They stand in `signoff/pending` as bedcol:miss:bright_pixel. A reset-level clamp on the column line is a later design choice, and the design is not changed for this case.
+
+The printed figures were compared once by hand with the wave files of that run. The output of the 124 nA run reads 0.6558 V at the end of the dark reference period and 0.5237 V at the end of the first lit period, so the share is (0.6558 - 0.5237)/0.300 = 44.0 %, against 44.05 % printed, and the 1.12 uA run's 0.7128 V gives -19.0 %, against -18.98 %. The photodiode node is 8.31 fF plus the 7 x 7 um MIM capacitor, 102.2 fF at the kit's typical 2 fF/um2 with 0.15 um added to each side. In the first lit period its reset sample integrates 15 ns longer than its signal sample, so it lies 124 nA x 15 ns / 110.6 fF = 16.8 mV lower. Through the follower's gain of 0.715 in that run (376.5 mV at the column for 526.6 mV at the photodiode) this gives a step of -12.0 mV, against -13.40 mV printed.
+
+The bench pixel's linear capacitor has no junction, so at 1.12 uA the photodiode node falls to -3.3 V by the reset sample, where the kit's junction holds it at -0.53 V. Copies of the run deck with the kit-junction pixel of Section 5.1 in place of the bench pixel were run with ngspice outside signoff. At the bench's reltol of 1e-6 the 1.12 uA run stopped at 4.17 us on a time step too small at the photodiode node. At reltol 1e-4 the kit-junction pixel read 43.97 % at 124 nA and -14.04 % at 1.12 uA, against 44.03 % and -18.77 % for the bench pixel at the same reltol, so the bench reads 1.12 uA about 5 points darker than a junction would, and both read darker than black.

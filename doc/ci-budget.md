@@ -29,6 +29,9 @@ Table 2 gives the bench runs of the spec check in the same CI run, with the time
 | offset, 40 mismatch samples at tt | 40 | 276 s | 8 s |
 | psrr, step form, at the three corners | 3 | 109 s | 41 s |
 | zdomain, at the three corners | 3 | 95 s | 33 s |
+| bright, 124 nA and 1.12 uA at tt in one deck | 1 | 16 s | 16 s |
+
+The bright bench was added after that CI run. Its line comes from the same kind of folder times in `taskset -c 4,5 signoff run signoff/colamp_sky130.toml --only spec -j 2` at commit f968221, on a machine shared with other runs, where the spec check took 1896 s. ngspice alone took 13.8 to 17.1 CPU s (user time of `ngspice -b` on the bench's run deck) in five runs on one core.
 
 The 1 kHz ripple form of the PSRR bench, which took 934 s on one core, is not part of CI (`doc/psrr.md`).
 
