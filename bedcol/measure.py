@@ -167,12 +167,15 @@ def settle_time(wave, start, stop, band=SETTLE_BAND_V):
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
 
 
-def supply_current(wave, start, period):
+def supply_current(wave, start, period, opens=None):
     """Mean current of vdd and of the column-line sink over one period, plus vref's net
-    charge. The pixel supplies are not read, so the pixel's reset charge is not counted."""
+    charge. The pixel supplies are not read, so the pixel's reset charge is not counted.
+    opens, where given, is where the charge is first read, for a run whose first point
+    lies after the period's start."""
+    opens = start if opens is None else opens
     drawn = -wave["i(vdd)"] + wave["i(vcolumn)"]
-    charge = integral(wave, drawn, start, start + period)
-    reference = abs(integral(wave, -wave["i(vref)"], start, start + period))
+    charge = integral(wave, drawn, opens, start + period)
+    reference = abs(integral(wave, -wave["i(vref)"], opens, start + period))
     return (charge + reference) / period
 
 
