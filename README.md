@@ -13,7 +13,7 @@ Table 1 lists what is built. Every item not built or not met stands in `signoff/
 | Column slice netlist and layout | sized by `bedcol size` (Section 7) | not built |
 | Step bench (gain error, settling, supply current, dark drift, sink headroom) | built | not built |
 | Crossing study of the step bench (`make crossings`, outside CI) | run on the sized slice, every case met | not built |
-| Noise, offset and PSRR benches, z-domain check, faults | built (Section 8); the PSRR stretch row and two of the three specification faults are missed (`signoff/pending`) | not built |
+| Noise, offset, PSRR and start-up benches, z-domain check, faults | built (Section 8); the PSRR stretch row, the start-up row and two of the three specification faults are missed (`signoff/pending`) | not built |
 | gm/ID tables, table check and sizing | built; the sized slice meets every step row | tables and table check built; the sizing finds no design that meets every row (`signoff/pending`) |
 | Bias edge and arrays of 8, 16 and 32 columns | not built | not built |
 | LEF, symbol, Verilog-A model, datasheet | not built | not built |
@@ -250,6 +250,7 @@ Besides the step bench, signoff runs the benches of Table 10 on the extracted sl
 | offset | `benches/offset.sp`, over signoff's 40 mismatch samples at tt | signed vos_mv at the end of phi2 with a zero column step, over the nominal gain | Section 8.1 |
 | psrr | `benches/psrr.sp`, at every corner | psrr_db from a supply step, which stands in for a 1 kHz ripple | `doc/psrr.md` |
 | zdomain | `python -m bedcol.zdomain`, at every corner | the integrator's 16 samples against the finite-gain form | `doc/zdomain.md` |
+| startup | `benches/startup.sp`, at every corner | startup_periods, one plus the last failing period after power-on from 0 V | Section 8.3 |
 
 ### 8.1 Offset
 
@@ -268,3 +269,46 @@ Table 11 gives the faults of the specification, each run by signoff's faults che
 
 The figures of cf_doubled and inverter_l_halved come from `signoff sim` of the step bench in patched copies of the slice of 13 inverter units, and that of az_switch_dropped from the offset bench in a patched copy, two samples with the steady-output rule and 40 before it, when the drifting output still gave a sigma of 0.478 mV. On the present slice signoff's faults check caught cf_doubled, az_switch_dropped and noise_power_doubled and found no gain_error item that inverter_l_halved turned from pass to fail (`make check`, CI run of commit c8c3f9f).
 
+### 8.3 Start-up
+
+The start-up bench (`benches/startup.sp`) powers the slice up from nothing. vdd, the pixel supply, vrst and vref ramp from 0 V over 1 us, and the transient starts with every node and capacitor at 0 V (uic, with no operating point). The phases are buffered from the ramping vdd as in the step bench, and the bias edge is the bench one of Table 2, with 1 pF on each bias line. Dark and full-scale periods alternate for 128 periods, starting dark. Before the measured run, the photocurrent is trimmed by the step bench's secant search on powered runs of 4 us from the operating point.
+
+The post script `benches/startup_post.py` forms the figure with `bedcol/startup.py`. Out, the column step, the supply current and the four bias lines are read in every period, and each dark period forms a pair with the full-scale period after it. Table 12 lists the conditions under which a period fails. startup_periods is one plus the last failing period, so a period that holds between failing ones does not end the count, and a run in which no period fails counts 1.
+
+| Condition | A period fails when |
+|-----------|---------------------|
+| out | out at the end of phi2 lies more than 3 mV from the steady level of its kind (dark or full scale) |
+| gain error | its pair's gain error (Table 6 of the architecture, at the end of phi2) is over 5 %, or the pair forms none because out moved the same way as the column |
+| supply current | idd of the period, read as the step bench reads it, is over 3 uA |
+| bias lines | vbp, vbn, vcp or vcn lies more than 1 mV from its final level in the same kind of period |
+
+The steady and final levels are the means over the last eight periods, four of each kind. The bench prints no count, so the row fails, when those periods are not steady among themselves (out spreading over more than 0.3 mV or a bias line over more than 0.1 mV, a tenth of each band), when one of them fails a condition, since start-up has then not ended inside the run, or when the column step of one of their pairs lies more than 2 % from 150 mV. The run is 128 periods long because vcp at ss_hot stays more than 1 mV from its final level until period 96 (Table 13). A uic run records no point at 0 s, so the charge of the first period is read from the first point, 2 ps in.
+
+Table 13 gives the figures at the three corners (`signoff sim signoff/colamp_sky130.toml startup --corner tt`, and the same with `--corner ss_hot` and `--corner ff_cold`, at commit 05e3384).
+
+| Figure | tt | ss_hot | ff_cold |
+|--------|----|--------|---------|
+| startup_periods | 81 | 97 | 66 |
+| last period with vcp more than 1 mV off | 80 | 96 | 65 |
+| last period with vcn more than 1 mV off | 55 | 66 | 46 |
+| last period with out more than 3 mV off | 42 | 44 | 38 |
+| last period with a gain error over 5 % or none | 34 | 40 | 32 |
+| last period with vbp more than 1 mV off | 32 | 36 | 29 |
+| last period with vbn more than 1 mV off | 9 | 11 | 8 |
+| gain error of periods 3 and 4 | 32.2 % | 36.9 % | 27.3 % |
+| gain error of the last pair | 1.198 % | 1.224 % | 1.268 % |
+| greatest supply current of the last eight periods | 2.688 uA | 2.735 uA | 2.651 uA |
+| column step of the last pair | 150.00 mV | 149.84 mV | 150.26 mV |
+
+The count misses the row's 10 periods at every corner, and the row stands in `signoff/pending` until the arrays' bias edge (col_bias) brings it under 10. The cascode lines charge their 1 pF from the quarter-ibias branches of 25 nA once vbn and vbp are up, and vcp comes within 1 mV of its level last. Counted by out and the gain error alone, start-up would end after period 42, 44 and 38. At tt, period 35 holds both of those while periods 36 to 42 do not. No period draws more than 3 uA. The first pair forms no gain error at any corner, because out rises with the column while the supplies ramp (dVout +274.4 mV against dVcol +620.8 mV at tt). Without the sign rule the formula reads 122.1 % there, close to the 121.7 % of the design review's start-up case (design review, Section 5, finding V1). At ss_hot vcp still moved by 0.04 mV over the last eight periods, inside the 0.1 mV allowed.
+
+The bench still lacks two parts of the plan. The bias edge is the bench one with a single slice on its lines, not the arrays' edge with the line loads of 32 columns, and the confirming run on the extracted 32-column array has not been made (architecture, Section 4).
+
+The steady levels were held once against the step bench, which starts from the operating point, at tt. Table 14 gives the result of `.venv/bin/python -m bedcol.startup build/signoff/colamp_sky130.sim.startup/spec/startup/tt build/signoff/colamp_sky130.sim.step/spec/step/tt`, run on the tt folder of the start-up run above and that of `signoff sim signoff/colamp_sky130.toml step --corner tt` at commit 7e0a731. The command fails when a level lies more than 3 mV from the step bench's, which a factor of 2 in the step or a level read on the wrong edge exceeds many times over.
+
+| Level at the end of phi2 | Start-up, steady | Step bench | Difference |
+|--------------------------|------------------|------------|------------|
+| dark, after a full-scale period | 0.65789 V | 0.65791 V (period from 5 us) | -0.013 mV |
+| full scale, after a dark period | 0.36148 V | 0.35943 V (period from 4 us) | +2.051 mV |
+
+The step bench has only one full-scale period before its long repeats, and only dark periods come before it. Its levels sit about 2 mV lower before that period than after it (0.65584 V in the dark period from 3 us against 0.65791 V from 5 us), while every period of the steady start-up run follows the other kind. The output step of a pair is -296.41 mV in both runs, so the gain errors agree (1.198 % against 1.201 % at the end of phi2).

@@ -29,8 +29,11 @@ Table 2 gives the bench runs of the spec check in the same CI run, with the time
 | offset, 40 mismatch samples at tt | 40 | 276 s | 8 s |
 | psrr, step form, at the three corners | 3 | 109 s | 41 s |
 | zdomain, at the three corners | 3 | 95 s | 33 s |
+| startup, at the three corners | 3 | 593 s | 208 s |
 
 The 1 kHz ripple form of the PSRR bench, which took 934 s on one core, is not part of CI (`doc/psrr.md`).
+
+The startup line is not from that CI run. It gives the CPU time (user and system) of `signoff sim signoff/colamp_sky130.toml startup --corner CORNER` under `/usr/bin/time`, pinned to 2 cores, at commit 05e3384: 193 s at tt, 191 s at ss_hot and 208 s at ff_cold. The budget of the architecture (Section 7) allows this bench 300 s a kit, so it runs at about twice its budget. The run is 128 periods long because vcp on the bench bias edge stays more than 1 mV from its level until period 96 at ss_hot (README, Section 8.3), and it can be shortened once the arrays' bias edge brings the lines up within 10 periods.
 
 ## 3 Faults
 
