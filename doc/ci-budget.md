@@ -30,10 +30,13 @@ Table 2 gives the bench runs of the spec check in the same CI run, with the time
 | psrr, step form, at the three corners | 3 | 109 s | 41 s |
 | zdomain, at the three corners | 3 | 95 s | 33 s |
 | bright, 124 nA and 1.12 uA at tt in one deck | 1 | 16 s | 16 s |
+| startup, at the three corners | 3 | 593 s | 208 s |
 
 The bright bench was added after that CI run. Its line comes from the same kind of folder times in `taskset -c 4,5 signoff run signoff/colamp_sky130.toml --only spec -j 2` at commit f968221, on a machine shared with other runs, where the spec check took 1896 s. ngspice alone took 13.8 to 17.1 CPU s (user time of `ngspice -b` on the bench's run deck) in five runs on one core.
 
 The 1 kHz ripple form of the PSRR bench, which took 934 s on one core, is not part of CI (`doc/psrr.md`).
+
+The startup line is not from that CI run. It gives the CPU time (user and system) of `signoff sim signoff/colamp_sky130.toml startup --corner CORNER` under `/usr/bin/time`, pinned to 2 cores, at commit 05e3384: 193 s at tt, 191 s at ss_hot and 208 s at ff_cold. The budget of the architecture (Section 7) allows this bench 300 s a kit, so it runs at about twice its budget. The run is 128 periods long because vcp on the bench bias edge stays more than 1 mV from its level until period 96 at ss_hot (README, Section 8.4), and it can be shortened once the arrays' bias edge brings the lines up within 10 periods.
 
 ## 3 Faults
 
