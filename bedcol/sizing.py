@@ -851,6 +851,7 @@ def search(context, topology, log):
 NO_PREDICTION = {
     "dark_drift": "the pixel bench's linear photodiode capacitor has no leakage in the equations",
     "zdomain_error": "a check of the integrator's samples against the finite-gain form, not a figure of the design",
+    "startup_periods": "power-on from 0 V on the bench bias edge, whose line charging the equations do not model",
 }
 for _case in ("x", "az", "vbp", "rst", "held"):
     NO_PREDICTION[f"noise_method_{_case}"] = "a check of the noise sources against kT/C or .noise, not a figure of the design"
