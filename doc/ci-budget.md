@@ -35,6 +35,8 @@ The 1 kHz ripple form of the PSRR bench, which took 934 s on one core, is not pa
 
 The startup line is not from that CI run. It gives the CPU time (user and system) of `signoff sim signoff/colamp_sky130.toml startup --corner CORNER` under `/usr/bin/time`, pinned to 2 cores, at commit 05e3384: 193 s at tt, 191 s at ss_hot and 208 s at ff_cold. The budget of the architecture (Section 7) allows this bench 300 s a kit, so it runs at about twice its budget. The run is 128 periods long because vcp on the bench bias edge stays more than 1 mV from its level until period 96 at ss_hot (README, Section 8.3), and it can be shortened once the arrays' bias edge brings the lines up within 10 periods.
 
+With the bench in, `taskset -c 6,7 signoff run signoff/colamp_sky130.toml --only spec -j 2` at commit 05e3384 printed 2274 s for the spec check (4474 CPU seconds under `/usr/bin/time`), against the 1651 s of Table 1. Other runs shared the machine at the time, so the two figures do not compare closely.
+
 ## 3 Faults
 
 The faults check patches a copy of the project for each entry, rebuilds what the patch touches and runs the row that the entry names. cf_doubled and az_switch_dropped rebuild the slice, inverter_l_halved sizes it again (about 70 s) before the rebuild, and noise_power_doubled needs no build. slice_off_pitch has no patch yet. The check took 302 s in the CI run.
