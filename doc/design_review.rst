@@ -266,3 +266,98 @@ The slice was resized by ``bedcol size configs/sky130.toml`` and signed off afte
      - serious
      - Rows of mismatch at that case. The 10 mV was the Newton error that the floating gates keep at the default reltol, and the step, offset and PSRR benches now run at reltol 1e-6 (noise at 1e-5). With the signoff draws that a change of the bench's device order gave, the 13-unit slice settled in up to 532.4 ns, so ``configs/sky130.toml`` holds the inverter at 14 units.
      - Rows settling_mismatch_ff_hot, supply_current_mismatch_ff_hot and gain_error_mismatch_ff_hot over signoff's 20 fixed-seed samples at ff_cold with 85 C and 1.32 V (at most 499.2 ns, 2.966 uA and 2.504 %, ``signoff run signoff/colamp_sky130.toml``); with seed 404 the present slice met them with 491.0 ns, 2.929 uA and 2.340 % (README, Section 7.5).
+
+6 Review of the Sized SKY130 Slice
+==================================
+
+The sized slice, its noise, offset, PSRR and z-domain benches and its faults were reviewed after they landed (Design Review of the Column Amplifier Plan, Section 5). The figures in the failing cases are the review's own. The figures under "Covered by" name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Supplies ramped from 0 V in 1 us with every node at 0 V, dark and full-scale periods alternating at tt: every gain error up to 34 us is over 5 %, because the cascode bias lines charge their 1 pF from 25 nA branches after vbn and vbp.
+     - serious
+     - A start-up bench and a row of the project's own, startup_periods, at most 10 at the three corners. The bench bias edge is not changed; the arrays' bias edge (col_bias) must bring the lines up.
+     - ``benches/startup.sp`` with ``bedcol/startup.py`` at tt, ss_hot and ff_cold, which counted 81, 97 and 66 periods on the bench bias edge (``signoff run signoff/colamp_sky130.toml`` at commit a2740d5), the last line to settle being vcp; ``tests/test_startup.py`` (each condition just inside and past its limit, a period that holds by chance before a failing one, a run whose last periods are not steady). The row stands in ``signoff/pending`` until col_bias (the bias edge issue).
+   * - V2
+     - A pixel lit through whole periods at tt reads 45 % of full scale at 124 nA and 19 % below black at 1.12 uA, because the reset sample follows the discharging photodiode.
+     - serious
+     - No row of the specification names it. The case is a bench of the project's own with stretch rows at tt, and a reset-level clamp is a later design choice.
+     - ``benches/bright.sp`` with ``bedcol/bright.py``, stretch rows bright_pixel_124n and bright_pixel_1u12 at tt, which read 44.05 % at 124 nA and -18.98 % at 1.12 uA (``signoff run signoff/colamp_sky130.toml`` at commit a2740d5); ``tests/test_bright_bench.py``; listed as ``bedcol:miss:bright_pixel``.
+   * - V3
+     - eps was read from .noise at 1 GHz, above the fT of long devices; the SG13G2 noise prediction read 499.8 uV where eps at 10 MHz gives 301.4 uV.
+     - serious
+     - eps is read inside 0.1 to 10 MHz and at most a tenth of each point's fT, with the flicker part taken out; a point with no such frequency has no eps; both kits' tables were rebuilt.
+     - ``bedcol tables KIT --check`` in CI holds eps at the table's frequency against a fresh .noise run; ``tests/test_tables.py`` refuses a table whose eps was read above fT/10 or outside the band, and a look-up where fT/10 lies below the band. The kept SG13G2 design of commit 7e0a731 now predicts 300.1 uV at ss_hot (README, Section 7.4).
+   * - V4
+     - SG13G2's passive corners wcs and bcs were not read, so every SG13G2 corner used the typical MIM unit.
+     - serious
+     - Each kit table keys its capacitor values by its own corner names; an unknown name is refused.
+     - ``tests/test_sizing.py`` on both kits' corner names, with names of the other kit, a wrong case and a trailing space refused. The kept SG13G2 design of commit 7e0a731 now predicts 580.7 ns and 4.15 % at ss_hot (README, Section 7.4).
+   * - V5
+     - Pending reasons and README figures came from an older commit (bedcol:sizing:sg13g2 gave 501 ns and 2805 um2 from commit 76725f6).
+     - minor
+     - Every pending reason and README figure is regenerated from the present code and names its run. The figures of earlier slices moved to ``doc/history.md``.
+     - ``signoff run signoff/colamp_sky130.toml`` at commit a2740d5, ``bedcol compare configs/sky130.toml`` and ``bedcol size`` of both configurations at the same commit.
+   * - V6
+     - The inverter_l_halved patch halved the inverter NMOS alone, one device of four.
+     - serious
+     - The patch halves L of every amplifier device (the NMOS, the PMOS units and both cascodes), each held at its kit's shortest length, and so does the sizing's prediction.
+     - ``tests/test_faults.py`` (every patch applies to a copy; the halving of each device and the kit minimum on both kits). In ``signoff run signoff/colamp_sky130.toml`` at commit a2740d5 the faults check measured 1.176, 1.115 and 1.363 % gain error at tt, ss_hot and ff_cold, under 5 %, so inverter_l_halved stays a listed miss in ``signoff/pending``; the same patch held against spec:supply_current (entry inverter_l_halved_current) is caught at 4.82 to 5.00 uA. The sizing predicts 1.41, 1.70 and 1.27 % on SKY130 and at most 1.28 % on SG13G2 (README, Section 7.5).
+   * - V7
+     - 16 extracted slices on the bench's bias edge read 0.55 points more gain error, settled 20 to 28 ns later, and a dark column moved 4.2 mV when half its neighbours went full scale.
+     - serious
+     - A bias edge that holds every line against the kickback of 32 columns, sized by the sizing, and crosstalk through the bias lines counted in crosstalk_pct.
+     - Not built yet: the bias edge issue (col_bias) and the arrays issues; ``bedcol:design_review:V7`` in ``signoff/pending``.
+   * - V8
+     - The array benches do not fit the CI hour: about 12,000 CPU s for both kits with arrays against 7,200 on 2 cores.
+     - serious
+     - A budget in CPU seconds per bench and cheaper forms of the slice benches.
+     - Not built yet: the bench cost issue; ``bedcol:design_review:V8`` in ``signoff/pending``.
+
+7 Review of the Plan Changed After Section 5
+============================================
+
+The plan was changed for the findings of Section 6, and one more reading of it found the cases below (Design Review of the Column Amplifier Plan, Section 6). The figures in the failing cases are the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A noise step that keeps 0.85 of a source's variance reads its rms at 0.92, and the landed sources, which keep 0.90, are not corrected either.
+     - serious
+     - Each source's rms is divided by the square root of the share its step passes, and the sampled case is held within 6 % at every corner.
+     - Not built yet: the bench cost issue; ``bedcol:design_review:D1`` in ``signoff/pending``.
+   * - D2
+     - The CPU budget does not add up: 100 samples of 16 columns cost 8,160 to 13,440 CPU s a kit.
+     - serious
+     - array_noise in parallel runs of at most 15 minutes per corner, its sample count set from both error rates, and the 2-core hour listed with its figure while missed.
+     - Not built yet: the bench cost and array bench issues; ``bedcol:design_review:D2`` in ``signoff/pending``.
+   * - D3
+     - The bias edge cannot meet kickback, start-up and the current row as the slice bench counts it.
+     - serious
+     - The edge's current counted divided by 8 in the slice benches and whole, divided by 16, in supply_current_array; a power-on path that draws nothing after start-up.
+     - Not built yet: the bias edge issue; ``bedcol:design_review:D3`` in ``signoff/pending``.
+   * - D4
+     - A timed power-on sized on one column misses the charge of 31 more cascode gates, and a single early period can hold while the next fails.
+     - serious
+     - The count is one plus the last failing period of a run of at least 30, with the four conditions of the plan, on the largest array's line loads.
+     - The count and its conditions: ``bedcol/startup.py`` and ``tests/test_startup.py``, whose case of a period that holds before a failing one counts past it. Not built yet: the lumped loads of 32 columns on col_bias and the confirming run on the extracted 32-column array; ``bedcol:design_review:D4`` in ``signoff/pending``.
+   * - D5
+     - array_step never repeats the all-dark period at length, where the outputs kick the shared lines hardest.
+     - serious
+     - An all-dark period with its long repeat in array_step.
+     - Not built yet: the array bench issue; ``bedcol:design_review:D5`` in ``signoff/pending``.

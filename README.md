@@ -54,6 +54,7 @@ The `bedcol` command reads a configuration from `configs/` and writes into `buil
 | `bedcol tables KIT --check [-j N]` | nothing; holds one entry per device and corner against a fresh ngspice run |
 | `bedcol tables KIT --charts-only` | the charts alone, from the committed tables |
 | `bedcol size CONFIG` | `build/NAME/design.json`, the sized slice with a prediction for every row, and a table of its choices on the terminal |
+| `bedcol size CONFIG --design RECORD` | nothing; prints the predictions of a design record's slice at the locked corners from the present tables and equations |
 | `bedcol compare CONFIG` | nothing; prints predicted, measured and their ratio for every row and case of the last sign-off report, and fails outside 0.7 to 1.4 |
 
 An unknown kit, a configuration that cannot be read and a pitch below the narrowest slice are refused with a one-line error, and nothing is written.
@@ -64,11 +65,11 @@ An unknown kit, a configuration that cannot be read and a pitch below the narrow
 
 ### 5.1 Pixel
 
-The pixel's reset device is a PMOS (pfet_01v8) from vrst, which sits 0.3 V below the pixel supply that turns its gate off. The photodiode is therefore reset hard to vrst at every corner, and no reset lag carries over from a full-scale period. Its follower and select devices are nfet_01v8, with the select gate at the pixel supply. The photodiode node of the bench pixel is a linear capacitor of 8.31 fF, the kit junction's capacitance at the 1.50 V dark level at tt, 27 C, as the bench prints it in junction_ff (`make signoff`). A MIM storage capacitor of 7 x 7 um sits on the same node.
+The pixel's reset device is a PMOS (pfet_01v8) from vrst, which sits 0.3 V below the pixel supply that turns its gate off. The photodiode is therefore reset hard to vrst at every corner, and no reset lag carries over from a full-scale period. Its follower and select devices are nfet_01v8, with the select gate at the pixel supply. The photodiode node of the bench pixel is a linear capacitor of 8.31 fF, the kit junction's capacitance at the 1.50 V dark level at tt, 27 C, as the bench prints it in junction_ff (`signoff run signoff/colamp_sky130.toml` at commit a2740d5). A MIM storage capacitor of 7 x 7 um sits on the same node.
 
-The first pixel used an NMOS reset from a 1.0 V drain. It stopped working at the crossings. At ss, -20 C and 1.08 V its full-scale column fell to 0.072 V, with the sink in triode, and at ss, -40 C with the pixel supply at 1.62 V the reset did not recharge the photodiode, so the column made a CDS step of 71.6 mV in place of 150 mV (`make crossings` at commit ca3eb21). With the PMOS reset the lowest column level leaves the sink 302.9 mV above its saturation voltage at that case (`make crossings`, Section 6).
+The pixel supply 10 % low is the hardest case for the sink. There the lowest column level leaves the sink 302.0 mV above its saturation voltage at ss, -40 C (`signoff run signoff/colamp_sky130.toml` at commit a2740d5, row sink_headroom_pixel_low). The NMOS reset of the first pixel, and why it was replaced, is kept in `doc/history.md`, Section 2.
 
-A second pixel on the kit's photodiode junction drives a column line of its own with the same timing and photocurrent. Its sink has its own reference branch, fed from the pixel supply, so that it neither loads vbn nor counts in the supply current. The bench prints its dark level, column levels, CDS step and dark drift beside those of the linear-capacitor pixel. In the crossing study the two dark columns agree within 3 mV at every case, and the kit pixel's column drifted 0.088 mV/us at ss_hot and 0.115 mV/us at ff, 85 C, against 0.03 mV/us that the dark drift row allows, which is why the slice bench uses the linear capacitor.
+A second pixel on the kit's photodiode junction drives a column line of its own with the same timing and photocurrent. Its sink has its own reference branch, fed from the pixel supply, so that it neither loads vbn nor counts in the supply current. The bench prints its dark level, column levels, CDS step and dark drift beside those of the linear-capacitor pixel. In the crossing study the two dark columns agree within 3 mV at every case, and the kit pixel's column drifted 0.088 mV/us at ss_hot and 0.115 mV/us at ff, 85 C (`make crossings` at commit 178f5a8), against 0.03 mV/us that the dark drift row allows, which is why the slice bench uses the linear capacitor.
 
 ### 5.2 Conditions
 
@@ -100,69 +101,26 @@ Table 3 lists the figures that the post script prints. A column step, in the mea
 | sink_headroom_mv | the column's lowest level in the full-scale period less the saturation voltage of Xrefn_3, the lowest unit of a reference string, which sees the sink's gate and source voltages |
 | pd_dark_v, pd_dark_kit_v, col_dark_kit_v, col_full_kit_v, dvcol_kit_mv, dark_drift_kit_mv_per_us, junction_ff | the two pixels side by side, and the kit junction's capacitance at the kit pixel's dark level from a 1 kHz small-signal run |
 
-### 5.4 Step rows before and after the bench change
-
-Table 4 gives the step rows of the first slice before and after the change of Section 5.3, which reads the settled gain error and the sink's current and puts the linear capacitor on the photodiode node (signoff run of the extracted slice at commit 638c4e9 and at commit 4c76bec). The pixel still had its NMOS reset in both runs. The settled gain error stood above the end-of-phi2 value at every corner, and settle_full_ns at ss_hot rose from 443.7 to 466.8 ns once the junction's leakage no longer cancelled part of the settling tail.
-
-| Row | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
-|-----|-----------|----------|---------------|--------------|----------------|---------------|
-| gain_error (%) | 0.311 | 0.930 | 0.243 | 1.053 | 0.520 | 0.922 |
-| settling (ns) | 432.3 | 434.3 | 443.7 | 466.8 | 389.4 | 391.6 |
-| supply_current (uA) | 2.464 | 2.464 | 2.450 | 2.450 | 2.455 | 2.454 |
-
 ## 6 Corner Crossings
 
 `make crossings` runs the step bench on the extracted slice at every crossing of the architecture's Section 6.4 through `signoff sim`, with one output folder per case, and writes `doc/crossings.md` with every figure, its verdict against the rows and the command that made it. The crossings use the corners of `signoff/colamp_sky130_crossings.toml`, which puts the passives opposite the transistors and adds sf and fs.
 
-The figures of Sections 5.1 and 6.1 to 6.4 are those of the first-cut slice, up to commit 48245db, before the sizing of Section 7 replaced its sizes. `doc/crossings.md` now holds the study of the sized slice, and Section 7.5 gives its results.
+On the present slice every case of the study met every row, the worst settling 447.8 ns and the greatest supply current 2.854 uA, both at ff, 85 C, 1.32 V (`make crossings` at commit 178f5a8, `doc/crossings.md`). The first-cut slice failed six cases when cold at 1.08 V and one when fast and hot, and the mend that the study led to is kept in `doc/history.md`, Section 2.
 
-### 6.1 Cases reproduced
+### 6.1 Crossings kept as rows
 
-The six cases of the review were reproduced on the first slice at commit 638c4e9 (extracted, `signoff sim`) before any change. Table 5 lists them.
-
-| Case | Reproduced | After the mend |
-|------|------------|----------------|
-| ss, -40 C, 1.08 V, passives high: gain error | 8.80 % | 0.54 % |
-| ss, -20 C, 1.08 V, passives high: gain error | 17.11 % | 0.45 % |
-| ss, 0 C, 1.08 V, passives high: gain error | 18.20 % | 0.41 % |
-| ss, -20 C, 1.08 V, passives low: gain error | 24.49 % | 0.47 % |
-| tt, -40 C, 1.08 V: gain error | 14.43 % | 0.31 % |
-| ff, 85 C, 1.08 V, passives low: settle_dark_ns | 507.5 ns | 352.6 ns |
-
-The figures after the mend are the crossing study's (`make crossings`), whose gain error is the greater of the end-of-phi2 and the settled value.
-
-### 6.2 The cause and the mend
-
-When cold at 1.08 V the auto-zero had not finished at the end of phi1. The column falls at the start of a full-scale phi1, x dips through Cs, and the gates follow it. The NMOS auto-zero switch between gn and out, at about 0.55 V, was nearly off, so out was left far from gn and clipped toward the top rail, and the 1 um PMOS switch from x to vref at 0.60 V was slow to pull x back. Table 6 gives the node levels at the end of phi1e in the full-scale period at two of the worst crossings, before (`make crossings` at commit ca3eb21) and after the mend (`make crossings`).
-
-| Node | ss, -20 C, 1.08 V, passives low, before | after | ss, -40 C, 1.08 V, passives high, before | after |
-|------|------|------|------|------|
-| x (vref 0.60 V) | 0.596 V | 0.598 V | 0.575 V | 0.589 V |
-| gn | 0.559 V | 0.541 V | 0.547 V | 0.556 V |
-| gp | 0.351 V | 0.408 V | 0.315 V | 0.370 V |
-| out | 0.682 V | 0.539 V | 0.993 V | 0.551 V |
-
-After the mend out lies within 6 mV of gn at every case of the study, so the auto-zero loop has closed by the end of phi1e. The changes are these:
-
-- The auto-zero switch is a transmission gate of two 2 um fingers of each type (sw_az_n on phi1e, sw_az_p on phi1e_b). At the gn level of 0.43 to 0.56 V an lvt NMOS alone is nearly off when cold and slow, and it left out 123 mV from gn at ss, -20 C (Table 6); the PMOS half conducts there.
-- The x switch is two 1 um PMOS fingers in place of one.
-- The inverter NMOS is 4/1 um in place of 4/2 um, which halves its gate capacitance, and the inverter PMOS is 12 fingers of 0.84/2 um in place of 0.42/2 um, which moves it from strong toward weak inversion and raises its gm at the same current. Both speed the transfer at fast, hot, low supply, where the dark period travels farthest. The inverter PMOS keeps L at 2 um because at 1 um its mismatch spread the supply current too far (Section 6.4).
-- vref stays at 0.60 V. A higher vref would strengthen the PMOS x switch but lengthen the dark transfer from the auto-zero level, which is the slowest one at ff, 85 C, 1.08 V.
-
-### 6.3 Crossings kept as rows
-
-Each crossing that failed is kept as rows of the project's own in `signoff/colamp_sky130.toml`, at the locked corner of its process with `at` setting its temperature and supplies, so that CI holds it. Table 7 lists them. The passives stay those of the locked corner, so the case at ss, -20 C with passives low is held by the study alone.
+Each crossing that failed is kept as rows of the project's own in `signoff/colamp_sky130.toml`, at the locked corner of its process with `at` setting its temperature and supplies, so that CI holds it. Table 4 lists them. The passives stay those of the locked corner, so the case at ss, -20 C with passives low is held by the study alone.
 
 | Rows | Corner | at |
 |------|--------|----|
 | gain_error_ss_cold, settling_ss_cold, supply_current_ss_cold | ss_hot | temp -40, -20 and 0 C |
 | gain_error_tt_cold, settling_tt_cold, supply_current_tt_cold | tt | temp -40 C, vdd 1.08 V |
-| gain_error_ff_hot, settling_ff_hot, supply_current_ff_hot | ff_cold | temp 85 C, vdd 1.08 V (and 1.32 V since the sizing, Section 7.5) |
+| gain_error_ff_hot, settling_ff_hot, supply_current_ff_hot | ff_cold | temp 85 C, vdd 1.08 and 1.32 V |
 | gain_error_pixel_low, settling_pixel_low, supply_current_pixel_low, sink_headroom_pixel_low | ss_hot | temp 85 and -40 C, pixel supply 1.62 V |
 
-### 6.4 Mismatch
+### 6.2 Mismatch
 
-The rows settling_mismatch and supply_current_mismatch hold settle_ns and idd_ua in every one of 20 of signoff's fixed-seed mismatch samples at tt. In the signoff run of the extracted mended slice they reached at most 420.6 ns and 2.704 uA (`make signoff`). With single reference units in the bench mirror and a 0.42/1 um inverter PMOS, in an uncommitted state of this change, the supply current of 30 samples with seed 101 spread from 2.08 to 3.03 uA (`signoff sim signoff/colamp_sky130.toml step --corner tt --samples 30 --seed 101`), because the inverter PMOS works in weak inversion, where its current follows its threshold closely. The reference pairs of Table 2 and the 0.84/2 um PMOS narrowed the spread. On the mended slice the same command gave 2.22 to 2.71 uA and at most 433.4 ns, and seed 202 gave 2.30 to 2.64 uA and at most 407.5 ns. The case that the review found with a seed the project never used (516.6 ns and 2.974 uA in 30 samples) stood in `signoff/pending` until a review with a new seed found no sample over a limit. On the sized slice of Section 7, 30 samples with seed 303, which the project had not used, settled in at most 412.3 ns and drew at most 2.763 uA (`signoff sim signoff/colamp_sky130.toml step --corner tt --samples 30 --seed 303`), so the row is out.
+The rows settling_mismatch and supply_current_mismatch hold settle_ns and idd_ua in every one of 20 of signoff's fixed-seed mismatch samples at tt. They reached at most 392.6 ns and 2.834 uA (`signoff run signoff/colamp_sky130.toml` at commit a2740d5). The samples of earlier slices, with seeds that CI does not use, are kept in `doc/history.md`, Section 3.
 
 ## 7 Sizing
 
@@ -170,11 +128,13 @@ The rows settling_mismatch and supply_current_mismatch hold settle_ns and idd_ua
 
 ### 7.1 Tables
 
-`bedcol tables KIT` runs one batch ngspice 45 deck per device and per process and temperature of the locked corners and kept rows, one thread each, spread over `-j` workers, with a progress line. Each deck sweeps VGS at every L, VDS and VSB of the kit's grid (`[tables]` in `bedcol/kits/KIT.toml`), prints the BSIM4 or PSP operating point of each device, and runs .noise at 1 Hz and 1 GHz at every point for the thermal-noise factor and the flicker coefficient. A second sweep drives the gate past the source toward off by up to 0.5 V at |VDS| of 15 mV to 0.6 V, for the leakage of an open switch. The tables are committed under `tables/KIT/`: `DEVICE_PROCESS_TEMP.tsv` (current, gm/ID, gds, gmb, cgg, cgd, vth, eps and kf per um of width), `DEVICE_PROCESS_TEMP_off.tsv` (off-state current per um) and `mismatch_tt_27C.tsv` (Avt of the switch and inverter devices from 200 seeded mismatch copies). Each file's header names the generator, its command, the kit, the model file and its section.
+`bedcol tables KIT` runs one batch ngspice 45 deck per device and per process and temperature of the locked corners and kept rows, one thread each, spread over `-j` workers, with a progress line. Each deck sweeps VGS at every L, VDS and VSB of the kit's grid (`[tables]` in `bedcol/kits/KIT.toml`), prints the BSIM4 or PSP operating point of each device, and runs .noise from 1 Hz to 10 MHz at every point for the thermal-noise factor and the flicker coefficient. A second sweep drives the gate past the source toward off by up to 0.5 V at |VDS| of 15 mV to 0.6 V, for the leakage of an open switch. The tables are committed under `tables/KIT/`: `DEVICE_PROCESS_TEMP.tsv` (current, gm/ID, gds, gmb, cgg, cgd, vth, eps, the frequency eps was read at, and kf per um of width), `DEVICE_PROCESS_TEMP_off.tsv` (off-state current per um) and `mismatch_tt_27C.tsv` (Avt of the switch and inverter devices from 200 seeded mismatch copies). Each file's header names the generator, its command, the kit, the model file and its section.
 
 SKY130 has nfet_01v8_lvt and pfet_01v8_lvt at L from 0.35 to 4 um and the pixel's nfet_01v8 follower; SG13G2 has sg13_lv_nmos and sg13_lv_pmos at L from 0.13 to 4 um and sg13_hv_nmos for the column sink and the 3.3 V pixel. The charts under `build/charts/KIT/` plot gm/ID against current density and intrinsic gain against gm/ID for each L.
 
-`bedcol tables KIT --check` holds one grid point per device and condition against a fresh ngspice operating point (current within 1 %, gm within 2 %, off-state current within 2 %) and a fresh .noise run (eps within 5 %). In `make tables-check` of this change, 96 of 96 SKY130 entries and 36 of 36 SG13G2 entries were within their limits.
+The thermal-noise factor eps is the drain's noise density, less the device's own flicker part (the model's 1overf or flicker term), over 4kT*gm. It is read at the highest of 0.1, 0.32, 1, 3.2 and 10 MHz that lies at or below a tenth of the point's fT (gm over 2 pi cgg), which keeps it inside the band that the noise bench integrates and below the frequencies where a long device's drain noise rises. A point whose fT/10 lies below 0.1 MHz, deep in weak inversion, has no eps, and the look-up refuses it. A table whose eps was read outside the band or above fT/10 is refused when it is read. The tables before this rule read eps at 1 GHz, where a 1/2 um SG13G2 PMOS gives 10.2 against 1.37 at 10 MHz (Design Review of the Column Amplifier Plan, Section 5, finding V3).
+
+`bedcol tables KIT --check` holds one grid point per device and condition against a fresh ngspice operating point (current within 1 %, gm within 2 %, off-state current within 2 %) and a fresh .noise run at the frequency that the table names for the point, less its flicker part (eps within 5 %). The check fails when that frequency lies above a tenth of the fresh run's fT. In `make tables-check` at commit a2740d5, 96 of 96 SKY130 entries and 36 of 36 SG13G2 entries were within their limits. Every eps entry of the check was read at 10 MHz but that of the SKY130 pfet_01v8_lvt at ss, -40 C, read at 3.2 MHz.
 
 ### 7.2 Equations and search
 
@@ -184,7 +144,7 @@ The search takes the inverter NMOS, then the capacitor units (Cs twice Cf), then
 
 ### 7.3 Choices
 
-Table 8 gives the sized SKY130 slice (`bedcol size configs/sky130.toml`). The plain inverter misses 29 row cases, with a gain error up to 7.24 %, because its output couples onto the gates, so the cascode is kept. The sizing's own choice of current is 13 inverter units and 8 sink units, which it predicts to meet every limit and to miss only the settling margins at ff, 85 C. Over signoff's 20 mismatch samples at ff, 85 C, 1.32 V that slice settled in up to 532.4 ns, past the row's 500 ns (`signoff sim` of the step bench at that case, 20 samples). The sizing spreads the settling time over mismatch by the mirrors' current alone, while in the dark period the output also travels further from an auto-zero level that mismatch lowers (0.399 V in the slowest sample against 0.416 V in the fastest, in the sign-off run of the 13-unit slice at the default reltol). `configs/sky130.toml` therefore holds the inverter at 14 units (`inverter_units` of `[slice]`), and the sizing sizes everything else around it. The 14-unit slice meets those rows, with 0.8 ns to spare in settling (Table 9), and it misses the supply current margins of the sizing (`signoff/pending`, bedcol:sizing:sky130). A reference of 0.55 V met the settling row with 13 units as well at the default reltol (492.4 ns), but the PMOS rst switch to vref then fails its settling criterion at ss, -40 C (finding M2), so vref stays at 0.60 V. The step bench now runs at reltol 1e-6. At the default, the floating gates kept the Newton error of the switch edges as charge, and one of the 20 samples at ff, 85 C, 1.32 V printed 7.03 % gain error at the end of phi2 on the 13-unit slice, where the same 20 samples at 1e-6 printed at most 2.85 %.
+Table 5 gives the sized SKY130 slice (`bedcol size configs/sky130.toml` at commit a2740d5). The plain inverter misses 29 row cases, with a gain error up to 7.24 %, because its output couples onto the gates, so the cascode is kept. `configs/sky130.toml` holds the inverter at 14 units (`inverter_units` of `[slice]`), one more than the sizing's own choice, whose slice missed the settling row over signoff's mismatch samples at ff, 85 C, 1.32 V (`doc/history.md`, Section 4). The sizing sizes everything else around it. The 14-unit slice misses the supply current margins of the sizing (`signoff/pending`, bedcol:sizing:sky130). vref stays at 0.60 V, because at 0.55 V the PMOS rst switch to vref fails its settling criterion at ss, -40 C (finding M2). The step, offset and PSRR benches run at reltol 1e-6, because at the default the floating gates keep the Newton error of the switch edges as charge (`doc/history.md`, Section 4).
 
 The column sink may not go below 8 units, because the bias edge's reference branches must draw at most an eighth of what they bias (architecture, Section 3.5).
 
@@ -201,11 +161,28 @@ The column sink may not go below 8 units, because the bias edge's reference bran
 | column sink | nfet_01v8_lvt | 0.42/4 | 8 |
 | capacitors | cap_mim_m3_1 units of 8 x 3 um | Cf 2, Cs 4, Ccn 3, Ccp 3 | |
 
-SG13G2 meets no design with the margins either. The kept cascode design predicts settling of 501 ns at ss_hot and an area of 2805 um2, with the SKY130 wiring allowances until its slice is drawn (`signoff/pending`, bedcol:sizing:sg13g2).
+SG13G2 meets no design with the margins either (`bedcol size configs/sg13g2.toml` at commit a2740d5). The kept cascode design has Cf of 3 units, Cs of 6 and Cc of 7 on each gate, a 2/0.5 um inverter NMOS, 11 inverter PMOS units of 0.5/2 um, 4/1 um cascodes and a column sink of 8 sg13_hv_nmos units. It predicts a gain error of at most 3.69 % and settling of 445.2 ns at ss_hot, and an area of 2434 um2, over the 2000 um2 of the area row. The wiring allowances are the SKY130 slice's until the SG13G2 slice is drawn (`signoff/pending`, bedcol:sizing:sg13g2).
 
-### 7.4 Predicted against measured
+### 7.4 Noise factor and passive corners
 
-`bedcol compare` runs in CI after sign-off and fails when a ratio of predicted to measured lies outside 0.7 to 1.4, unless the row stands in `signoff/pending` as a listed miss. On the present slice (`signoff run signoff/colamp_sky130.toml`, then `bedcol compare configs/sky130.toml`) all 60 predicted row cases that were measured lay inside. The worst was 0.77 (settling_dark at ff_cold), where the dark output ends about 25 mV above vref and the prediction's travel stops at vref. Table 9 gives the worst case of each row, and the largest sample of each mismatch row.
+Two inputs of the sizing changed under the review of the sized slice (Design Review of the Column Amplifier Plan, Section 5, findings V3 and V4). eps is now read inside the noise band (Section 7.1), and each kit table keys its capacitor values by the kit's own names of the passive corners, high and low on SKY130 and wcs and bcs on SG13G2 (`ca_ff_um2` and `grow_um` of `[devices.mim]`). A corner whose cap names a corner the kit does not know is refused. Before, every SG13G2 corner used the typical unit, 49.94 fF, where the wcs unit is 54.93 fF and the bcs unit 44.95 fF.
+
+Table 6 gives the predictions of both kits before and after. The SKY130 design and its figures are the same, because its devices have their fT far above the band and eps read at 1 GHz was already close to its value in the band. On SG13G2 the inverter PMOS's eps at tt fell from 9.77 to 1.36, which cuts the noise prediction of the same design by 35 to 40 % (the last line), and the sizing then chose another design.
+
+| Run | Design | Noise at tt, ss_hot, ff_cold (uV) | Settling at ss_hot | Gain error at ss_hot | Area |
+|-----|--------|-----------------------------------|--------------------|----------------------|------|
+| `bedcol size configs/sky130.toml` at commit 7e0a731 | the sized SKY130 slice | 383.6, 399.3, 354.9 | 418.1 ns | 1.38 % | 1535 um2 |
+| the same at commit a2740d5 | the same | 383.5, 399.3, 354.8 | 418.1 ns | 1.38 % | 1535 um2 |
+| `bedcol size configs/sg13g2.toml` at commit 7e0a731 | Cf 4, Cc 3, inverter NMOS 1/0.5 um, 10 PMOS units | 435.5, 499.8, 375.3 | 568.8 ns | 3.98 % | 1993 um2 |
+| the same at commit 18d50ff, eps in the band | Cf 3, Cc 6, inverter NMOS 2/1 um, 11 PMOS units | 329.3, 360.8, 289.6 | 494.2 ns | 3.89 % | 2253 um2 |
+| the same at commit a2740d5, with wcs and bcs as well | Cf 3, Cc 7, inverter NMOS 2/0.5 um, 11 PMOS units | 339.5, 359.7, 310.9 | 445.2 ns | 3.69 % | 2434 um2 |
+| `bedcol size configs/sg13g2.toml --design tests/cases/sg13g2_design_7e0a731.json` at commit a2740d5 | the design of commit 7e0a731 | 283.3, 300.1, 258.6 | 580.7 ns | 4.15 % | 1993 um2 |
+
+The last line holds the design of commit 7e0a731 under both changes. Its noise at ss_hot, 300.1 uV, is the design review's 301.4 uV for eps read at 10 MHz, and its settling and gain error at ss_hot, 580.7 ns and 4.15 %, are those that the review gave for the wcs unit.
+
+### 7.5 Predicted against measured
+
+`bedcol compare` runs in CI after sign-off and fails when a ratio of predicted to measured lies outside 0.7 to 1.4, unless the row stands in `signoff/pending` as a listed miss. On the present slice (`signoff run signoff/colamp_sky130.toml`, then `bedcol compare configs/sky130.toml`, at commit a2740d5) all 61 predicted row cases that were measured lay inside. The worst was 0.77 (settling_dark at ff_cold), where the dark output ends about 25 mV above vref and the prediction's travel stops at vref. Table 7 gives the worst case of each row, and the largest sample of each mismatch row.
 
 | Row | Where | Predicted | Measured | Ratio |
 |-----|-------|-----------|----------|-------|
@@ -222,25 +199,21 @@ SG13G2 meets no design with the margins either. The kept cascode design predicts
 | psrr | ff_cold | 24.76 dB | 29.52 dB | 0.84 |
 | area | col_slice | 1535 um2 | 1394 um2 | 1.10 |
 
-The offset row is compared as the sigma of its 40 samples, 0.607 mV predicted against 0.651 mV measured. The slowest of the 20 samples at ff, 85 C, 1.32 V settled 0.8 ns inside the 500 ns of its row, so that row has no margin to speak of. With 13 inverter units it settled in 532.4 ns, and from 13 to 14 units the greatest supply current of the same samples rose from 2.872 to 2.966 uA against 3 uA, so a 15th unit would most likely break the supply current row.
+The offset row is compared as the sigma of its 40 samples, 0.607 mV predicted against 0.651 mV measured. The slowest of the 20 samples at ff, 85 C, 1.32 V settled 0.8 ns inside the 500 ns of its row, so that row has no margin to speak of, and the greatest supply current of the same samples, 2.966 uA, lies 34 nA under its 3 uA (`doc/history.md`, Section 4, gives the 13-unit slice that came before).
 
-The sizing also predicts the gain error with the inverter NMOS at half its length. It is at most 1.83 % on the present SKY130 slice (1.95 % at the full length, where the cascodes keep the loop gain) and 3.65 % on SG13G2, both under the 5 % of the gain error row. On the slice of 13 units the SKY130 fault measured 1.196 to 1.293 % at the locked corners (Section 8.2), so the inverter_l_halved fault is not caught and stands in `signoff/pending` as a listed miss, with the SG13G2 one as a predicted miss.
+The noise rows read 1.06, 1.19 and 1.18 of the measured figure at tt, ss_hot and ff_cold, with eps read in the band. The noise bench run with one term on at a time (Section 8) read the sizing's terms at tt with ratios of 0.97 for the x switch, 0.92 for the auto-zero switch, 1.11 for the bias switch, 0.77 for the reset switch, 0.92 for the inverter and 0.82 for the column source, and 0.69 for the reset switch at ss_hot, which stands in `signoff/pending` (same run).
 
-### 7.5 Findings on the sized slice
+The sizing also predicts the gain error and the supply current with L of every amplifier device halved (the inverter NMOS, the inverter PMOS units and both cascodes), each held at its kit's shortest length, as the fault inverter_l_halved plants it. Table 8 gives the prediction beside the figures that signoff's faults check measured on the SKY130 slice (`bedcol size` of both configurations and `signoff run signoff/colamp_sky130.toml`, at commit a2740d5). The gain error stays under the 5 % of its row on both kits, because the cascodes keep the loop gain, and the halved PMOS units mirror far more than their share of the bench's reference current. The inverter_l_halved fault is therefore not caught by spec:gain_error and stands in `signoff/pending` as a listed miss, with the SG13G2 one as a predicted miss, while the same patch held against spec:supply_current (the entry inverter_l_halved_current) is caught.
 
-The first sized slices failed cases that the equations did not yet hold, and each led to a term of the sizing (`doc/design_review.rst`, Section 5). Two were found between the corners at ff, 85 C, 1.32 V.
-
-On the first sized slice (12 inverter units, 9 sink units, the bias switch at 0.35 um) the dark period settled in 648.7 ns there with passives low and 507.0 ns with passives high (`make crossings` before this change). The PMOS half of the bias switch, lvt at 0.35 um, has its gate only about 0.3 V past its source when open. It leaked about 10 pA a finger from gp toward vbp, and the output drifted 0.55 mV/us over the 5 us hold that gives the settled value. The off-state tables, the hold drift in the settling prediction, its criterion and lengths up to 1 um for the hold switches moved the bias switch to 1/0.5 um. The case now settles in 465.2 ns, with the output drifting 0.10 mV/us over the dark hold (`make signoff`). The sizing predicts 0.057 mV/us there, about half. It reads the off-state table at a fixed 15 mV across the bias switch, where the run held 17.7 mV, and the rest of the gap is not explained yet. The leak of one device at that bias agrees with a fresh ngspice operating point within 3 % (`tests/test_sizing.py`).
-
-Mismatch at the same case once failed with a seed that CI does not use. With seed 404, one of 20 samples of the 13-unit slice settled in 505.0 ns and one printed 6.22 % gain error (`signoff sim signoff/colamp_sky130.toml step --corner ff_cold --at temp=85 --at vdd=1.32 --samples 20 --seed 404`). The gain error was the Newton error that the floating gates keep at the default reltol: on the present slice the same seed printed 5.87 % in one sample at the default and 1.90 % at 1e-6, and with the bench at 1e-6 its 20 samples met every row, with 491.0 ns, 2.929 uA and 2.340 % at most. A change of the bench's device order, when its bias edge moved into an include, changed which values signoff's 20 fixed seeds draw, and with those draws the 13-unit slice settled in up to 532.4 ns, which led to the 14 units of Section 7.3.
-
-The supply current of the clock edges was 0.12 uA over the sizing's estimate at ff, 85 C, 1.32 V, from crowbar current in the bench's phase buffers. The allowance per phase line is therefore 16 fF, read from that run, and with it the supply current predictions lie within 3 % of the measured ones.
-
-The nominal cases at 1.08 and 1.32 V are kept as the rows gain_error_ff_hot, settling_ff_hot and supply_current_ff_hot. In the crossing study of the present slice of 14 inverter units every case met every row, the worst settling 447.8 ns and the greatest supply current 2.854 uA, both at 85 C and 1.32 V (`make crossings`, `doc/crossings.md`).
+| Kit | Halved lengths (um) | Gain error at tt, ss_hot, ff_cold | Clean | Supply current |
+|-----|---------------------|-----------------------------------|-------|----------------|
+| SKY130, predicted | NMOS 0.35, PMOS units 1, cascodes 1 | 1.41, 1.70, 1.27 % | 1.14, 1.38, 1.06 % | 4.73 to 4.97 uA |
+| SKY130, measured | the same | 1.176, 1.115, 1.363 % | 1.201, 1.224, 1.271 % | 4.82 to 5.00 uA |
+| SG13G2, predicted | NMOS 0.25, PMOS units 1, cascodes 0.5 | 0.88, 1.28, 0.65 % | 2.77, 3.69, 1.65 % | 3.51 to 3.54 uA |
 
 ## 8 Slice Benches
 
-Besides the step bench, signoff runs the benches of Table 10 on the extracted slice. Each has the pixel, loads, phases and bench bias edge of the step bench.
+Besides the step bench, signoff runs the benches of Table 9 on the extracted slice. Each has the pixel, loads, phases and bench bias edge of the step bench.
 
 | Bench | Runs | Figure | Documented in |
 |-------|------|--------|---------------|
@@ -255,26 +228,28 @@ Besides the step bench, signoff runs the benches of Table 10 on the extracted sl
 
 ### 8.1 Offset
 
-The offset bench runs six dark periods with a zero column step and reads out against vref at the end of the last phi2. vos_mv is -(out - vref)/2, so it keeps its sign and a broken loop still gives a number. It forms no figure when the column step of the last period lies more than 3 mV from zero, or when the offset moved more than 50 uV over the last period. The bench runs at reltol 1e-6, because at the default one of signoff's 40 samples jumped by 1.2 mV of offset between its last two periods, from the Newton error that the floating gates keep. Over the 40 samples at tt the offsets lay from -28.94 to -26.00 mV, the mean being the dark output's lift above vref from the switches' charge, with a sigma of 0.651 mV against 3 mV and at most 10.1 uV of movement over the last period (`signoff sim signoff/colamp_sky130.toml offset`). The sizing predicts 0.607 mV from the switches' channel charge alone. On the slice of 13 units, runs with each device group's threshold moved by 5 mV put parts of the spread in the inverter NMOS threshold, the bench bias edge and the phase buffers too, which the sizing leaves out, so its agreement is in part a cancellation.
+The offset bench runs six dark periods with a zero column step and reads out against vref at the end of the last phi2. vos_mv is -(out - vref)/2, so it keeps its sign and a broken loop still gives a number. It forms no figure when the column step of the last period lies more than 3 mV from zero, or when the offset moved more than 50 uV over the last period. The bench runs at reltol 1e-6, because at the default one of signoff's 40 samples jumped by 1.2 mV of offset between its last two periods, from the Newton error that the floating gates keep. Over the 40 samples at tt the offsets lay from -28.94 to -26.00 mV, the mean being the dark output's lift above vref from the switches' charge, with a sigma of 0.651 mV against 3 mV and at most 10.1 uV of movement over the last period (`signoff run signoff/colamp_sky130.toml` at commit a2740d5). The sizing predicts 0.607 mV from the switches' channel charge alone, and leaves out the inverter NMOS threshold, the bench bias edge and the phase buffers, which also spread the offset (`doc/history.md`, Section 5), so its agreement is in part a cancellation.
 
 ### 8.2 Faults
 
-Table 11 gives the faults of the specification, each run by signoff's faults check on a patched copy.
+Table 10 gives the fault entries, those of the specification and the project's own, each run by signoff's faults check on a patched copy.
 
 | Fault | Patch | Row | Result |
 |-------|-------|-----|--------|
-| cf_doubled | the device list carries twice Cf's units | spec:gain_error | caught: 50.1, 50.1 and 48.6 % at tt, ss_hot and ff_cold |
-| az_switch_dropped | the device list leaves out the auto-zero switch | spec:offset | caught: the floating gate moves the output about 20 mV a period, so no offset is formed |
-| inverter_l_halved | the sizing halves the inverter NMOS length | spec:gain_error | missed: 1.20 to 1.29 % at the locked corners, because the cascodes keep the loop gain |
-| noise_power_doubled | every noise source carries twice its power | spec:noise_method_held | the project's own, for the noise method |
+| cf_doubled | the device list carries twice Cf's units | spec:gain_error | caught: 50.08 to 50.10 % at the locked corners |
+| az_switch_dropped | the device list leaves out the auto-zero switch | spec:offset | caught: with the NMOS gate floating the output keeps moving, so the steady-output rule leaves all 40 samples without an offset |
+| inverter_l_halved | the sizing halves L of every amplifier device | spec:gain_error | missed: 1.176, 1.115 and 1.363 % at tt, ss_hot and ff_cold, because the cascodes keep the loop gain (Table 8) |
+| inverter_l_halved_current | the same patch | spec:supply_current | caught: 4.82 to 5.00 uA at the locked corners |
+| noise_power_doubled | every noise source carries twice its power | spec:noise_method_held | caught: the held case read 1.398 against 0.85 to 1.15 |
+| slice_off_pitch | one slice of the 16-column array moved toward its neighbour | drc on that array | not built yet |
 
-The figures of cf_doubled and inverter_l_halved come from `signoff sim` of the step bench in patched copies of the slice of 13 inverter units, and that of az_switch_dropped from the offset bench in a patched copy, two samples with the steady-output rule and 40 before it, when the drifting output still gave a sigma of 0.478 mV. On the present slice signoff's faults check caught cf_doubled, az_switch_dropped and noise_power_doubled and found no gain_error item that inverter_l_halved turned from pass to fail (`make check`, CI run of commit c8c3f9f).
+Every figure of Table 10 comes from signoff's faults check in `signoff run signoff/colamp_sky130.toml` at commit a2740d5. The figures of the faults on the slice of 13 inverter units are kept in `doc/history.md`, Section 5.
 
 ### 8.3 Bright Pixel
 
 A pixel lit through whole periods must read at least full scale. No row of the specification names this case, and the bright-pixel bench (`benches/bright.sp`) runs it at tt with the pixel, loads, bias edge and phase buffers of the step bench. The deck runs twice, once at 124 nA and once at 1.12 uA, each run 6 us long: three dark periods for the bias lines, a dark reference period and two lit periods. The light comes on at 3.99 us, in the gap after the dark reference's reset sample, and stays on. The signal sample of the first lit period therefore integrates for 478 ns, and that of the second for 973 ns from the reset before it, while every reset sample integrates for the 493 ns from the release of reset to the end of phi2. A single 10 us run with a dark period between the two photocurrents would be cheaper, but it left the dark output 3 mV off and moved the 1.12 uA share by 1.4 points (`signoff sim signoff/colamp_sky130.toml bright --corner tt` on an uncommitted version of the deck). The two runs take about 16 s on one core (`doc/ci-budget.md`).
 
-Table 12 lists the figures that `benches/bright_post.py` prints for each photocurrent (124n or 1u12 in the name). The step and the share are not printed when the dark period's own column step lies more than 3 mV from zero, or when the signal sample lies less than the 150 mV of full scale below the dark column.
+Table 11 lists the figures that `benches/bright_post.py` prints for each photocurrent (124n or 1u12 in the name). The step and the share are not printed when the dark period's own column step lies more than 3 mV from zero, or when the signal sample lies less than the 150 mV of full scale below the dark column.
 
 | Figure | Definition |
 |--------|------------|
@@ -283,7 +258,7 @@ Table 12 lists the figures that `benches/bright_post.py` prints for each photocu
 | bright_dvcol_124n_mv, bright_signal_124n_mv | in that period, the column step less that of the dark period, and how far the signal sample lies below the dark column |
 | bright_out_124n_last_pct | the share in the second lit period |
 
-Table 13 gives the figures at tt (`signoff sim signoff/colamp_sky130.toml bright --corner tt`). In both runs the first lit period is the darker one.
+Table 12 gives the figures at tt (`signoff run signoff/colamp_sky130.toml` at commit a2740d5, the same as `signoff sim signoff/colamp_sky130.toml bright --corner tt`). In both runs the first lit period is the darker one.
 
 | Photocurrent | Signal sample below dark | CDS step | Output, first lit period | Output, second lit period |
 |--------------|--------------------------|----------|--------------------------|---------------------------|
@@ -292,9 +267,9 @@ Table 13 gives the figures at tt (`signoff sim signoff/colamp_sky130.toml bright
 
 The pixel reads grey at 124 nA and darker than black at 1.12 uA, because the reset sample follows the discharging photodiode. After the reset in phi2 the photodiode goes on discharging, and by the end of phi2 the column has fallen as far as at the signal sample or further, so the CDS step turns negative. The output lags the falling column by about 95 ns (its final level is the one that the column held at 4.90 us at 124 nA), which is why 124 nA reads 44 % and not the -9 % of its column step alone. Once the light has been on since the previous reset, the signal sample reaches the column's floor, and 124 nA then clips the output beyond full scale while 1.12 uA stays just short of it.
 
-The stretch rows bright_pixel_124n and bright_pixel_1u12 of `signoff/colamp_sky130.toml` hold bright_out_124n_pct and bright_out_1u12_pct to at least 100 % at tt. Both are missed, and signoff prints each as a note of the spec check that gates nothing (`signoff run signoff/colamp_sky130.toml --only spec`). They stand in `signoff/pending` as bedcol:miss:bright_pixel. A reset-level clamp on the column line is a later design choice, and the design is not changed for this case.
+The stretch rows bright_pixel_124n and bright_pixel_1u12 of `signoff/colamp_sky130.toml` hold bright_out_124n_pct and bright_out_1u12_pct to at least 100 % at tt. Both are missed, and signoff prints each as a note of the spec check that gates nothing (`signoff run signoff/colamp_sky130.toml` at commit a2740d5). They stand in `signoff/pending` as bedcol:miss:bright_pixel. A reset-level clamp on the column line is a later design choice, and the design is not changed for this case.
 
-The printed figures were compared once by hand with the wave files of that run. The output of the 124 nA run reads 0.6558 V at the end of the dark reference period and 0.5237 V at the end of the first lit period, so the share is (0.6558 - 0.5237)/0.300 = 44.0 %, against 44.05 % printed, and the 1.12 uA run's 0.7128 V gives -19.0 %, against -18.98 %. The photodiode node is 8.31 fF plus the 7 x 7 um MIM capacitor, 102.2 fF at the kit's typical 2 fF/um2 with 0.15 um added to each side. In the first lit period its reset sample integrates 15 ns longer than its signal sample, so it lies 124 nA x 15 ns / 110.6 fF = 16.8 mV lower. Through the follower's gain of 0.715 in that run (376.5 mV at the column for 526.6 mV at the photodiode) this gives a step of -12.0 mV, against -13.40 mV printed.
+The printed figures were held once against a hand calculation from the wave files of `signoff sim signoff/colamp_sky130.toml bright --corner tt` at commit f968221, which printed the same figures. The output of the 124 nA run reads 0.6558 V at the end of the dark reference period and 0.5237 V at the end of the first lit period, so the share is (0.6558 - 0.5237)/0.300 = 44.0 %, against 44.05 % printed, and the 1.12 uA run's 0.7128 V gives -19.0 %, against -18.98 %. The photodiode node is 8.31 fF plus the 7 x 7 um MIM capacitor, 102.2 fF at the kit's typical 2 fF/um2 with 0.15 um added to each side. In the first lit period its reset sample integrates 15 ns longer than its signal sample, so it lies 124 nA x 15 ns / 110.6 fF = 16.8 mV lower. Through the follower's gain of 0.715 in that run (376.5 mV at the column for 526.6 mV at the photodiode) this gives a step of -12.0 mV, against -13.40 mV printed.
 
 The bench pixel's linear capacitor has no junction, so at 1.12 uA the photodiode node falls to -3.3 V by the reset sample, where the kit's junction holds it at -0.53 V. Copies of the run deck with the kit-junction pixel of Section 5.1 in place of the bench pixel were run with ngspice outside signoff. At the bench's reltol of 1e-6 the 1.12 uA run stopped at 4.17 us on a time step too small at the photodiode node. At reltol 1e-4 the kit-junction pixel read 43.97 % at 124 nA and -14.04 % at 1.12 uA, against 44.03 % and -18.77 % for the bench pixel at the same reltol, so the bench reads 1.12 uA about 5 points darker than a junction would, and both read darker than black.
 
@@ -302,7 +277,7 @@ The bench pixel's linear capacitor has no junction, so at 1.12 uA the photodiode
 
 The start-up bench (`benches/startup.sp`) powers the slice up from nothing. vdd, the pixel supply, vrst and vref ramp from 0 V over 1 us, and the transient starts with every node and capacitor at 0 V (uic, with no operating point). The phases are buffered from the ramping vdd as in the step bench, and the bias edge is the bench one of Table 2, with 1 pF on each bias line. Dark and full-scale periods alternate for 128 periods, starting dark. Before the measured run, the photocurrent is trimmed by the step bench's secant search on powered runs of 4 us from the operating point.
 
-The post script `benches/startup_post.py` forms the figure with `bedcol/startup.py`. Out, the column step, the supply current and the four bias lines are read in every period, and each dark period forms a pair with the full-scale period after it. Table 14 lists the conditions under which a period fails. startup_periods is one plus the last failing period, so a period that holds between failing ones does not end the count, and a run in which no period fails counts 1.
+The post script `benches/startup_post.py` forms the figure with `bedcol/startup.py`. Out, the column step, the supply current and the four bias lines are read in every period, and each dark period forms a pair with the full-scale period after it. Table 13 lists the conditions under which a period fails. startup_periods is one plus the last failing period, so a period that holds between failing ones does not end the count, and a run in which no period fails counts 1.
 
 | Condition | A period fails when |
 |-----------|---------------------|
@@ -311,9 +286,9 @@ The post script `benches/startup_post.py` forms the figure with `bedcol/startup.
 | supply current | idd of the period, read as the step bench reads it, is over 3 uA |
 | bias lines | vbp, vbn, vcp or vcn lies more than 1 mV from its final level in the same kind of period |
 
-The steady and final levels are the means over the last eight periods, four of each kind. The bench prints no count, so the row fails, when those periods are not steady among themselves (out spreading over more than 0.3 mV or a bias line over more than 0.1 mV, a tenth of each band), when one of them fails a condition, since start-up has then not ended inside the run, or when the column step of one of their pairs lies more than 2 % from 150 mV. The run is 128 periods long because vcp at ss_hot stays more than 1 mV from its final level until period 96 (Table 15). A uic run records no point at 0 s, so the charge of the first period is read from the first point, 2 ps in.
+The steady and final levels are the means over the last eight periods, four of each kind. The bench prints no count, so the row fails, when those periods are not steady among themselves (out spreading over more than 0.3 mV or a bias line over more than 0.1 mV, a tenth of each band), when one of them fails a condition, since start-up has then not ended inside the run, or when the column step of one of their pairs lies more than 2 % from 150 mV. The run is 128 periods long because vcp at ss_hot stays more than 1 mV from its final level until period 96 (Table 14). A uic run records no point at 0 s, so the charge of the first period is read from the first point, 2 ps in.
 
-Table 15 gives the figures at the three corners (`signoff sim signoff/colamp_sky130.toml startup --corner tt`, and the same with `--corner ss_hot` and `--corner ff_cold`, at commit 05e3384).
+Table 14 gives the figures at the three corners (`signoff sim signoff/colamp_sky130.toml startup --corner tt`, and the same with `--corner ss_hot` and `--corner ff_cold`, at commit 05e3384). `signoff run signoff/colamp_sky130.toml` at commit a2740d5 printed the same counts, levels and last failing periods.
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
@@ -329,11 +304,11 @@ Table 15 gives the figures at the three corners (`signoff sim signoff/colamp_sky
 | greatest supply current of the last eight periods | 2.688 uA | 2.735 uA | 2.651 uA |
 | column step of the last pair | 150.00 mV | 149.84 mV | 150.26 mV |
 
-The count misses the row's 10 periods at every corner, and the row stands in `signoff/pending` until the arrays' bias edge (col_bias) brings it under 10. The cascode lines charge their 1 pF from the quarter-ibias branches of 25 nA once vbn and vbp are up, and vcp comes within 1 mV of its level last. Counted by out and the gain error alone, start-up would end after period 42, 44 and 38. At tt, period 35 holds both of those while periods 36 to 42 do not. No period draws more than 3 uA. The first pair forms no gain error at any corner, because out rises with the column while the supplies ramp (dVout +274.4 mV against dVcol +620.8 mV at tt). Without the sign rule the formula reads 122.1 % there, close to the 121.7 % of the design review's start-up case (design review, Section 5, finding V1). At ss_hot vcp still moved by 0.04 mV over the last eight periods, inside the 0.1 mV allowed.
+The count misses the row's 10 periods at every corner, and the row stands in `signoff/pending` until the arrays' bias edge (col_bias) brings it under 10. The cascode lines charge their 1 pF from the quarter-ibias branches of 25 nA once vbn and vbp are up, and vcp comes within 1 mV of its level last. Counted by out and the gain error alone, start-up would end after period 42, 44 and 38. At tt, period 35 holds both of those while periods 36 to 42 do not. No period draws more than 3 uA. The first pair forms no gain error at any corner, because out rises with the column while the supplies ramp (dVout +274.4 mV against dVcol +620.8 mV at tt). Without the sign rule the formula reads 122.1 % there, close to the 121.7 % of the design review's start-up case (Design Review of the Column Amplifier Plan, Section 5, finding V1). At ss_hot vcp still moved by 0.04 mV over the last eight periods, inside the 0.1 mV allowed.
 
 The bench still lacks two parts of the plan. The bias edge is the bench one with a single slice on its lines, not the arrays' edge with the line loads of 32 columns, and the confirming run on the extracted 32-column array has not been made (architecture, Section 4).
 
-The steady levels were held once against the step bench, which starts from the operating point, at tt. Table 16 gives the result of `.venv/bin/python -m bedcol.startup build/signoff/colamp_sky130.sim.startup/spec/startup/tt build/signoff/colamp_sky130.sim.step/spec/step/tt`, run on the tt folder of the start-up run above and that of `signoff sim signoff/colamp_sky130.toml step --corner tt` at commit 7e0a731. The command fails when a level lies more than 3 mV from the step bench's, which a factor of 2 in the step or a level read on the wrong edge exceeds many times over.
+The steady levels were held once against the step bench, which starts from the operating point, at tt. Table 15 gives the result of `.venv/bin/python -m bedcol.startup build/signoff/colamp_sky130.sim.startup/spec/startup/tt build/signoff/colamp_sky130.sim.step/spec/step/tt`, run on the tt folder of the start-up run above and that of `signoff sim signoff/colamp_sky130.toml step --corner tt` at commit 7e0a731. The command fails when a level lies more than 3 mV from the step bench's, which a factor of 2 in the step or a level read on the wrong edge exceeds many times over.
 
 | Level at the end of phi2 | Start-up, steady | Step bench | Difference |
 |--------------------------|------------------|------------|------------|

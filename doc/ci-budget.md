@@ -40,13 +40,15 @@ The startup line is not from that CI run. It gives the CPU time (user and system
 
 With the bench in, `taskset -c 6,7 signoff run signoff/colamp_sky130.toml --only spec -j 2` at commit 05e3384 printed 2274 s for the spec check (4474 CPU seconds under `/usr/bin/time`), against the 1651 s of Table 1. Other runs shared the machine at the time, so the two figures do not compare closely.
 
+The whole SKY130 sign-off with both new benches and the faults of Section 3, `signoff run signoff/colamp_sky130.toml` at commit a2740d5 pinned to 6 cores (`taskset -c 0-5`), took 20 min 17 s and 5617 CPU seconds (5454 s user and 163 s system under `/usr/bin/time`). Its spec check took 824 s and its faults check 391 s. On 2 cores that is about 47 minutes of sign-off before the rest of `make check`, which was not measured on 2 cores for this change.
+
 ## 3 Faults
 
-The faults check patches a copy of the project for each entry, rebuilds what the patch touches and runs the row that the entry names. cf_doubled and az_switch_dropped rebuild the slice, inverter_l_halved sizes it again (about 70 s) before the rebuild, and noise_power_doubled needs no build. slice_off_pitch has no patch yet. The check took 302 s in the CI run.
+The faults check patches a copy of the project for each entry, rebuilds what the patch touches and runs the row that the entry names. cf_doubled and az_switch_dropped rebuild the slice, inverter_l_halved and inverter_l_halved_current size it again (about 100 s on one core) before the rebuild, and noise_power_doubled needs no build. slice_off_pitch has no patch yet. The check took 302 s in the CI run of Table 1, with five entries, and 391 s in the run above, with six.
 
 ## 4 Table Build
 
-`bedcol tables` is not part of CI, because the tables are committed. Pinned to 2 cores with two workers (`taskset -c 0,1 bedcol tables KIT -j 2`), the SKY130 build of 24 sweeps, their off-state sweeps, the mismatch table and the charts took 153 s, and the SG13G2 build of 9 sweeps took 27 s. The check of the tables against fresh runs (`make tables-check`) is part of CI.
+`bedcol tables` is not part of CI, because the tables are committed. Pinned to 2 cores with two workers (`taskset -c 0,1 bedcol tables KIT -j 2`), the SKY130 build of 24 sweeps, their off-state sweeps, the mismatch table and the charts took 153 s, and the SG13G2 build of 9 sweeps took 27 s, when .noise ran at two frequencies a point. Since eps is read in the noise band, .noise runs at 15 frequencies a point, and `bedcol tables sg13g2 -j 3` took 73 s and 160 CPU seconds on the 8-core machine at commit 18d50ff. The SKY130 build of that commit was not timed. The check of the tables against fresh runs (`make tables-check`) is part of CI.
 
 ## 5 Studies Outside CI
 
