@@ -2,8 +2,11 @@
 # measure.py  Step bench figures from simulator output
 # ==================================================================
 
+import json
 import math
+import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -341,3 +344,33 @@ def step_folder(folder):
     junction = read_values(folder / "step_pixel.txt", ("junction_ff",))["junction_ff"]
     return step_bench(read_wave(folder / "step_wave.txt", WAVE_COLUMNS + PROBES + PIXEL_COLUMNS),
                       read_values(folder / "step_times.txt"), junction)
+
+
+# ------------------------------------------------------------------
+# Post scripts
+# ------------------------------------------------------------------
+
+def post(name, read, conditions=False):
+    """The body of a bench's post script: the figures of the run folder that
+    signoff names in SIGNOFF_DIR, one 'name = number' a line, and a note for each
+    figure that is not formed. With conditions, the run's conditions are kept
+    beside its figures, for the crossing study."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    if conditions:
+        found = {key[len("SIGNOFF_"):].lower(): value for key, value in os.environ.items()
+                 if key.startswith("SIGNOFF_") and key not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+        with open(os.path.join(folder, "conditions.json"), "w") as handle:
+            json.dump(found, handle, indent=1, sort_keys=True)
+    try:
+        result = read(folder)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for line in result.lines():
+        print(line)
+    for note in result.notes():
+        print(f"{name}: no figure, {note}")
+    return 0

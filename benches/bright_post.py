@@ -2,28 +2,9 @@
 # bright_post.py  Bright-pixel bench figures from the run folder
 # ==================================================================
 
-import os
 import sys
 
 from bedcol import bright, measure
 
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("bright_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        result = bright.bright_folder(folder)
-    except measure.MeasureError as error:
-        print(f"bright_post: {error}", file=sys.stderr)
-        return 1
-    for line in result.lines():
-        print(line)
-    for note in result.notes():
-        print(f"bright_post: no figure, {note}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(measure.post("bright_post", bright.bright_folder))

@@ -2,35 +2,9 @@
 # step_post.py  Step bench figures from the run folder
 # ==================================================================
 
-import json
-import os
 import sys
 
 from bedcol import measure
 
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("step_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    # The run's conditions go beside its figures, for the crossing study.
-    conditions = {key[len("SIGNOFF_"):].lower(): value for key, value in os.environ.items()
-                  if key.startswith("SIGNOFF_") and key not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
-    with open(os.path.join(folder, "conditions.json"), "w") as handle:
-        json.dump(conditions, handle, indent=1, sort_keys=True)
-
-    try:
-        result = measure.step_folder(folder)
-    except measure.MeasureError as error:
-        print(f"step_post: {error}", file=sys.stderr)
-        return 1
-    for line in result.lines():
-        print(line)
-    for note in result.notes():
-        print(f"step_post: no figure, {note}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(measure.post("step_post", measure.step_folder, conditions=True))

@@ -270,7 +270,7 @@ The slice was resized by ``bedcol size configs/sky130.toml`` and signed off afte
 6 Review of the Sized SKY130 Slice
 ==================================
 
-The sized slice, its noise, offset, PSRR and z-domain benches and its faults were reviewed after they landed (Design Review of the Column Amplifier Plan, Section 5). The figures in the failing cases are the review's own. The figures under "Covered by" name the run that made them.
+The Design Review of the Column Amplifier Plan, Section 5, gives the findings on the sized slice, its noise, offset, PSRR and z-domain benches and its faults. The figures in the failing cases are that review's own. The figures under "Covered by" name the run that made them.
 
 .. list-table::
    :header-rows: 1

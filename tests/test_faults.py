@@ -76,6 +76,6 @@ def test_halved_leaves_a_plain_inverter_without_cascodes():
 
 def test_halved_refuses_a_device_the_kit_does_not_have():
     design = _design("sky130", {"inv_n": 1.0, "inv_p": 2.0})
-    design["sizes"]["inv_n"]["model"] = "nokit_nmos"
-    with pytest.raises(BedcolError, match="kit 'sky130' has no device 'nokit_nmos' for inv_n"):
+    design["sizes"]["inv_n"]["model"] = "nmos_03v3"
+    with pytest.raises(BedcolError, match="kit 'sky130' has no device 'nmos_03v3' for inv_n"):
         sizing.halved(design, kits.load("sky130"))

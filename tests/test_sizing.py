@@ -312,7 +312,7 @@ def test_sg13g2_wcs_unit_is_the_kit_s_figure():
 
 
 @pytest.mark.parametrize("kit_name, passives", [
-    ("sky130", "wcs"), ("sky130", "bcs"), ("sky130", "High"), ("sky130", "nokit"),
+    ("sky130", "wcs"), ("sky130", "bcs"), ("sky130", "High"), ("sky130", "nominal"),
     ("sg13g2", "high"), ("sg13g2", "low"), ("sg13g2", "wcs "), ("sg13g2", "typ"),
 ])
 def test_unknown_passive_corner_is_refused(kit_name, passives):

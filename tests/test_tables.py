@@ -221,6 +221,23 @@ def _repeat_row(lines):
     lines[HEADER_LINES + 4] = lines[HEADER_LINES + 3]
 
 
+def _set_read(lines, vgs, column, text):
+    """Rewrite one column of every row at a gate voltage."""
+    for index in range(HEADER_LINES + 1, len(lines)):
+        if float(lines[index].split("\t")[3]) == vgs:
+            _field(lines, index, column, text)
+
+
+GARBLED_READS = {
+    "above ft": (lambda lines: (_set_read(lines, 0.2, 11, "1.2"), _set_read(lines, 0.2, 12, "1e+05")),
+                 r"eps read at 100000 Hz, above fT/10 \(fT/10 \d\.\d+e\+0[34] Hz\), at L 0.5 um"),
+    "under band": (lambda lines: _set_read(lines, 0.4, 12, "5e+04"), "eps read at 50000 Hz, outside the noise band"),
+    "over band": (lambda lines: _set_read(lines, 0.4, 12, "2e+07"), "eps read at 2e.07 Hz, outside the noise band"),
+    "eps alone": (lambda lines: _set_read(lines, 0.2, 11, "1.2"), "eps and eps_hz must be blank together"),
+    "frequency alone": (lambda lines: _set_read(lines, 0.4, 12, "nan"), "eps and eps_hz must be blank together"),
+}
+
+
 GARBLED = {
     "no header":       (_drop_header, "not a bedcol gm/ID table"),
     "garbled title":   (_drop_process, "garbled title line"),
@@ -235,6 +252,7 @@ GARBLED = {
     "repeated point":  (_repeat_row, "a point is repeated or missing"),
     "not a number":    (lambda lines: _field(lines, HEADER_LINES + 6, 6, "nan"), "not a finite number"),
     "infinite":        (lambda lines: _field(lines, HEADER_LINES + 6, 4, "inf"), "not a finite number"),
+    **GARBLED_READS,
 }
 
 
@@ -341,34 +359,6 @@ def test_assemble_refuses_a_missing_or_garbled_noise_line(kit):
     short = log.rsplit(" ", 1)[0]
     with pytest.raises(BedcolError, match="noise: unparsed line"):
         tables.assemble(kit, DEVICE, TEMP, sweep, short)
-
-
-def _set_read(lines, vgs, column, text):
-    """Rewrite one column of every row at a gate voltage."""
-    for index in range(HEADER_LINES + 1, len(lines)):
-        if float(lines[index].split("\t")[3]) == vgs:
-            _field(lines, index, column, text)
-
-
-READS = {
-    "above ft": (lambda lines: (_set_read(lines, 0.2, 11, "1.2"), _set_read(lines, 0.2, 12, "1e+05")),
-                 r"eps read at 100000 Hz, above fT/10 \(fT/10 \d\.\d+e\+0[34] Hz\), at L 0.5 um"),
-    "under band": (lambda lines: _set_read(lines, 0.4, 12, "5e+04"), "eps read at 50000 Hz, outside the noise band"),
-    "over band": (lambda lines: _set_read(lines, 0.4, 12, "2e+07"), "eps read at 2e.07 Hz, outside the noise band"),
-    "eps alone": (lambda lines: _set_read(lines, 0.2, 11, "1.2"), "eps and eps_hz must be blank together"),
-    "frequency alone": (lambda lines: _set_read(lines, 0.4, 12, "nan"), "eps and eps_hz must be blank together"),
-}
-
-
-@pytest.mark.parametrize("case", READS)
-def test_table_refuses_an_eps_read_out_of_its_band(kit, tmp_path, case):
-    edit, message = READS[case]
-    path = write(kit, tmp_path)
-    lines = path.read_text().splitlines()
-    edit(lines)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(BedcolError, match=message):
-        tables.read_table(path)
 
 
 def test_table_takes_a_read_just_under_a_tenth_of_ft(kit, tmp_path):
