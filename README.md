@@ -13,7 +13,7 @@ Table 1 lists what is built. Every item not built or not met stands in `signoff/
 | Column slice netlist and layout | sized by `bedcol size` (Section 7) | not built |
 | Step bench (gain error, settling, supply current, dark drift, sink headroom) | built | not built |
 | Crossing study of the step bench (`make crossings`, outside CI) | run on the sized slice, every case met | not built |
-| Noise, offset, PSRR, bright-pixel and start-up benches, z-domain check, faults | built (Section 8); the PSRR and bright-pixel stretch rows, the start-up row and two of the three specification faults are missed (`signoff/pending`) | not built |
+| Noise, offset, PSRR, bright-pixel and start-up benches, z-domain check, faults | built (Section 8); the gain error, PSRR and bright-pixel stretch rows, the start-up row and the inverter_l_halved fault are missed, and the slice_off_pitch fault waits for the arrays (`signoff/pending`) | not built |
 | gm/ID tables, table check and sizing | built; the sized slice meets every step row | tables and table check built; the sizing finds no design that meets every row (`signoff/pending`) |
 | Bias edge and arrays of 8, 16 and 32 columns | not built | not built |
 | LEF, symbol, Verilog-A model, datasheet | not built | not built |

@@ -40,7 +40,7 @@ The startup line is not from that CI run. It gives the CPU time (user and system
 
 With the bench in, `taskset -c 6,7 signoff run signoff/colamp_sky130.toml --only spec -j 2` at commit 05e3384 printed 2274 s for the spec check (4474 CPU seconds under `/usr/bin/time`), against the 1651 s of Table 1. Other runs shared the machine at the time, so the two figures do not compare closely.
 
-The whole SKY130 sign-off with both new benches and the faults of Section 3, `signoff run signoff/colamp_sky130.toml` at commit a2740d5 pinned to 6 cores (`taskset -c 0-5`), took 20 min 17 s and 5617 CPU seconds (5454 s user and 163 s system under `/usr/bin/time`). Its spec check took 824 s and its faults check 391 s. On 2 cores that is about 47 minutes of sign-off before the rest of `make check`, which was not measured on 2 cores for this change.
+The whole SKY130 sign-off with both new benches and the faults of Section 3, `signoff run signoff/colamp_sky130.toml` at commit a2740d5 pinned to 6 cores (`taskset -c 0-5`), took 20 min 17 s and 5617 CPU seconds (5454 s user and 163 s system under `/usr/bin/time`). Its spec check took 824 s and its faults check 391 s. On 2 cores that is about 47 minutes of sign-off before the rest of `make check`, which was not measured on 2 cores for this change. The whole `.ci/run` on a fresh clone of commit d5da623 with an empty HOME, on all 8 cores, took 20 min 30 s and 5798 CPU seconds (5619 s user and 179 s system under `/usr/bin/time`), with `make check` ending after 1230 s.
 
 ## 3 Faults
 
