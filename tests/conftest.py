@@ -2,7 +2,10 @@
 # conftest.py  Shared fixtures for the bedcol tests
 # ==================================================================
 
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -28,3 +31,10 @@ def write_config(tmp_path, sky130_text):
         path.write_text(text)
         return path
     return write
+
+
+def run_post(script, folder, *arguments):
+    """A bench's post script on a run folder, as signoff runs it."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)

@@ -2,10 +2,7 @@
 # test_bright_bench.py  Bright-pixel bench figures and deck
 # ==================================================================
 
-import os
 import re
-import subprocess
-import sys
 import tomllib
 
 import numpy as np
@@ -13,7 +10,7 @@ import pytest
 
 from bedcol import bright, config as config_file, measure, sizing
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_post
 
 DECK = (ROOT / "benches" / "bright.sp").read_text()
 TIMES = {
@@ -73,12 +70,6 @@ def figures(result):
     return {name: float(value) for name, value in (line.split(" = ") for line in result.lines())}
 
 
-def _post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "bright_post.py")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
 # ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
@@ -123,7 +114,7 @@ def test_darker_lit_period_is_kept_in_either_order(tmp_path, shares, steps, sign
 
 
 def test_post_prints_every_figure(tmp_path):
-    done = _post(write_run(tmp_path))
+    done = run_post("bright_post.py", write_run(tmp_path))
     assert done.returncode == 0
     for level in bright.LEVELS:
         for name in ("col_dark_{}_v", "out_dark_{}_v", "dvcol_dark_{}_mv", "bright_signal_{}_mv",
@@ -154,7 +145,7 @@ def test_signal_just_short_of_full_scale_forms_no_figure(tmp_path, signal_mv, fo
     assert ("bright_out_124n_pct" in lines) is formed
     assert lines["bright_signal_124n_mv"] == pytest.approx(signal_mv, abs=1e-6)
 
-    done = _post(folder)
+    done = run_post("bright_post.py", folder)
     assert done.returncode == 0
     assert ("bright_out_124n_pct" in done.stdout) is formed
     assert ("not bright" in done.stdout) is not formed
@@ -162,7 +153,7 @@ def test_signal_just_short_of_full_scale_forms_no_figure(tmp_path, signal_mv, fo
 
 def test_dark_light_is_not_read_as_a_bright_pixel(tmp_path):
     dark = run(out_pct=(0.0, 0.0), signal_mv=(0.0, 0.0), dvcol_mv=(0.0, 0.0))
-    done = _post(write_run(tmp_path, {"124n": dark, "1u12": dark}))
+    done = run_post("bright_post.py", write_run(tmp_path, {"124n": dark, "1u12": dark}))
     assert done.returncode == 0
     assert "bright_out_" not in done.stdout
     assert done.stdout.count("not bright") == 2
@@ -175,7 +166,7 @@ def test_dark_light_is_not_read_as_a_bright_pixel(tmp_path):
 def _fails(folder, match):
     with pytest.raises(measure.MeasureError, match=match):
         bright.bright_folder(folder)
-    done = _post(folder)
+    done = run_post("bright_post.py", folder)
     assert done.returncode != 0
     assert " = " not in done.stdout
 

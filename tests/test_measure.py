@@ -3,16 +3,13 @@
 # ==================================================================
 
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from bedcol import measure
 
-from conftest import CASES, ROOT
+from conftest import CASES, run_post
 
 TIMES = {
     "period":          1e-6,
@@ -423,20 +420,14 @@ def test_garbled_time_fails(tmp_path):
 # Post script
 # ------------------------------------------------------------------
 
-def _post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "step_post.py")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
 def test_post_prints_figures(tmp_path):
-    done = _post(write_run(tmp_path, run(gain=2 * 0.955)))
+    done = run_post("step_post.py", write_run(tmp_path, run(gain=2 * 0.955)))
     assert done.returncode == 0
     assert "gain_error_pct = 4.5\n" in done.stdout
 
 
 def test_post_fails_loudly_on_an_empty_folder(tmp_path):
-    done = _post(tmp_path)
+    done = run_post("step_post.py", tmp_path)
     assert done.returncode != 0
     assert " = " not in done.stdout
     assert "no such file" in done.stderr

@@ -2,17 +2,14 @@
 # test_offset_bench.py  Offset bench figures and deck
 # ==================================================================
 
-import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from bedcol import config as config_file, measure, offset
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_post
 
 SAMPLE = ROOT / "tests" / "fixtures" / "offset_tt_sample_7"
 
@@ -62,12 +59,6 @@ def figures(result):
     return dict(line.split(" = ") for line in result.lines())
 
 
-def _post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "offset_post.py")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
 # ------------------------------------------------------------------
 # Figure
 # ------------------------------------------------------------------
@@ -76,7 +67,7 @@ def test_output_below_vref_is_a_positive_offset(tmp_path):
     # 2 mV below vref at the end of phi2, over the nominal gain of 2
     columns = run()
     columns["v(out)"][TIME >= TIMES["previous_start"] + 480e-9] = VREF - 2e-3
-    done = _post(write_run(tmp_path, columns))
+    done = run_post("offset_post.py", write_run(tmp_path, columns))
     assert done.returncode == 0
     assert "vos_mv = 1\n" in done.stdout
 
@@ -129,7 +120,7 @@ def test_sample_matches_its_wave_file_read_by_hand():
 def test_sample_post_prints_the_hand_figure(tmp_path):
     for name in ("offset_wave.txt", "offset_times.txt"):
         (tmp_path / name).write_text((SAMPLE / name).read_text())
-    done = _post(tmp_path)
+    done = run_post("offset_post.py", tmp_path)
     assert done.returncode == 0
     assert "vos_mv = -30.4663\n" in done.stdout
 
@@ -158,7 +149,7 @@ def test_step_just_past_the_gate_forms_no_figure(tmp_path, dvcol):
     assert float(lines["dvcol_mv"]) == pytest.approx(dvcol * 1e3, rel=1e-6)
     assert not {"vos_mv", "vos_previous_mv", "vos_drift_uv"} & set(lines)
 
-    done = _post(folder)
+    done = run_post("offset_post.py", folder)
     assert done.returncode == 0
     assert "vos_mv" not in done.stdout
     assert "no figure" in done.stdout and "3 mV" in done.stdout
@@ -172,7 +163,7 @@ def test_missing_wave_file_fails(tmp_path):
     (tmp_path / "offset_times.txt").write_text("".join(f"{key} = {value}\n" for key, value in TIMES.items()))
     with pytest.raises(measure.MeasureError, match="no such file"):
         offset.offset_folder(tmp_path)
-    done = _post(tmp_path)
+    done = run_post("offset_post.py", tmp_path)
     assert done.returncode != 0
     assert " = " not in done.stdout
 
@@ -280,6 +271,6 @@ def test_offset_that_moves_just_past_the_limit_forms_no_figure(tmp_path, last, p
 
 def test_floating_gate_drift_prints_the_reason(tmp_path):
     # the auto-zero switch left out: about 20 mV a period at the output
-    done = _post(write_run(tmp_path, run(79.0, 69.0)))
+    done = run_post("offset_post.py", write_run(tmp_path, run(79.0, 69.0)))
     assert done.returncode == 0
     assert "vos_mv" not in done.stdout and "has not settled" in done.stdout

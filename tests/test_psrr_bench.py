@@ -3,10 +3,7 @@
 # ==================================================================
 
 import math
-import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -14,7 +11,7 @@ import pytest
 from bedcol import config as config_file, psrr
 from bedcol.measure import MeasureError, Wave
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_post
 
 STEP_DECK   = (ROOT / "benches" / "psrr.sp").read_text()
 RIPPLE_DECK = (ROOT / "benches" / "psrr_ripple.sp").read_text()
@@ -327,21 +324,15 @@ def test_garbled_ripple_wave_fails(tmp_path):
         psrr.ripple_folder(tmp_path)
 
 
-def _post(folder, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "psrr_post.py"), *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
 def test_post_prints_the_ripple_figure(tmp_path):
-    done = _post(write_folder(tmp_path, ripple_run(gain=0.02), "psrr_ripple_wave.txt", "psrr_ripple_times.txt"),
+    done = run_post("psrr_post.py", write_folder(tmp_path, ripple_run(gain=0.02), "psrr_ripple_wave.txt", "psrr_ripple_times.txt"),
                  "ripple")
     assert done.returncode == 0, done.stderr
     assert "psrr_db = 40\n" in done.stdout
 
 
 def test_post_prints_no_figure_past_a_gate(tmp_path):
-    done = _post(write_folder(tmp_path, step_run(step=60e-3), "psrr_wave.txt", "psrr_times.txt"), "step")
+    done = run_post("psrr_post.py", write_folder(tmp_path, step_run(step=60e-3), "psrr_wave.txt", "psrr_times.txt"), "step")
     assert done.returncode == 0
     assert "psrr_db" not in done.stdout
     assert "psrr_post: no figure" in done.stdout
@@ -350,20 +341,20 @@ def test_post_prints_no_figure_past_a_gate(tmp_path):
 def test_post_fails_loudly_on_a_garbled_wave(tmp_path):
     (tmp_path / "psrr_wave.txt").write_text((CASES / "psrr_wave_garbled.txt").read_text())
     (tmp_path / "psrr_times.txt").write_text("".join(f"{k} = {v}\n" for k, v in STEP_TIMES.items()))
-    done = _post(tmp_path, "step")
+    done = run_post("psrr_post.py", tmp_path, "step")
     assert done.returncode != 0
     assert " = " not in done.stdout
 
 
 def test_post_fails_loudly_on_an_empty_folder(tmp_path):
     for form in ("step", "ripple"):
-        done = _post(tmp_path, form)
+        done = run_post("psrr_post.py", tmp_path, form)
         assert done.returncode != 0
         assert "no such file" in done.stderr
 
 
 def test_post_needs_its_form(tmp_path):
-    done = _post(tmp_path)
+    done = run_post("psrr_post.py", tmp_path)
     assert done.returncode != 0
 
 

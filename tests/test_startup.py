@@ -2,17 +2,14 @@
 # test_startup.py  Start-up bench figures and deck
 # ==================================================================
 
-import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from bedcol import measure, startup
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_post
 
 DECK = (ROOT / "benches" / "startup.sp").read_text()
 PERIODS = 40
@@ -241,20 +238,14 @@ def test_run_that_starts_late_fails(tmp_path):
         measured(tmp_path, columns)
 
 
-def _post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "startup_post.py")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
 def test_post_prints_the_count(tmp_path):
-    done = _post(write_run(tmp_path, shift(run(), "v(out)", 7, 0.005)))
+    done = run_post("startup_post.py", write_run(tmp_path, shift(run(), "v(out)", 7, 0.005)))
     assert done.returncode == 0
     assert "startup_periods = 8\n" in done.stdout
 
 
 def test_post_fails_loudly_on_an_empty_folder(tmp_path):
-    done = _post(tmp_path)
+    done = run_post("startup_post.py", tmp_path)
     assert done.returncode != 0
     assert " = " not in done.stdout
     assert "no such file" in done.stderr
