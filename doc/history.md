@@ -20,7 +20,7 @@ Table 1 gives the step rows of the first slice before and after the change of RE
 
 The figures below are those of the first-cut slice, up to commit 48245db, before the sizing replaced its sizes.
 
-The first pixel used an NMOS reset from a 1.0 V drain. It stopped working at the crossings. At ss, -20 C and 1.08 V its full-scale column fell to 0.072 V, with the sink in triode, and at ss, -40 C with the pixel supply at 1.62 V the reset did not recharge the photodiode, so the column made a CDS step of 71.6 mV in place of 150 mV (`make crossings` at commit ca3eb21). With the PMOS reset the lowest column level leaves the sink 302.9 mV above its saturation voltage at that case (`make crossings` at that time).
+The first pixel used an NMOS reset from a 1.0 V drain. It stopped working at the crossings. At ss, -20 C and 1.08 V its full-scale column fell to 0.072 V, with the sink in triode, and at ss, -40 C with the pixel supply at 1.62 V the reset did not recharge the photodiode, so the column made a CDS step of 71.6 mV in place of 150 mV (`make crossings` at commit ca3eb21). With the PMOS reset the lowest column level leaves the sink 302.9 mV above its saturation voltage at that case (`make crossings` at commit 8b649b7).
 
 The six cases of the review were reproduced on the first slice at commit 638c4e9 (extracted, `signoff sim`) before any change. Table 2 lists them.
 
@@ -33,10 +33,10 @@ The six cases of the review were reproduced on the first slice at commit 638c4e9
 | tt, -40 C, 1.08 V: gain error | 14.43 % | 0.31 % |
 | ff, 85 C, 1.08 V, passives low: settle_dark_ns | 507.5 ns | 352.6 ns |
 
-The figures after the mend are the crossing study's (`make crossings`), whose gain error is the greater of the end-of-phi2 and the settled value.
+The figures after the mend are the crossing study's (`make crossings` at commit 8b649b7), whose gain error is the greater of the end-of-phi2 and the settled value.
 
 
-When cold at 1.08 V the auto-zero had not finished at the end of phi1. The column falls at the start of a full-scale phi1, x dips through Cs, and the gates follow it. The NMOS auto-zero switch between gn and out, at about 0.55 V, was nearly off, so out was left far from gn and clipped toward the top rail, and the 1 um PMOS switch from x to vref at 0.60 V was slow to pull x back. Table 3 gives the node levels at the end of phi1e in the full-scale period at two of the worst crossings, before (`make crossings` at commit ca3eb21) and after the mend (`make crossings`).
+When cold at 1.08 V the auto-zero had not finished at the end of phi1. The column falls at the start of a full-scale phi1, x dips through Cs, and the gates follow it. The NMOS auto-zero switch between gn and out, at about 0.55 V, was nearly off, so out was left far from gn and clipped toward the top rail, and the 1 um PMOS switch from x to vref at 0.60 V was slow to pull x back. Table 3 gives the node levels at the end of phi1e in the full-scale period at two of the worst crossings, before (`make crossings` at commit ca3eb21) and after the mend (`make crossings` at commit 8b649b7).
 
 | Node | ss, -20 C, 1.08 V, passives low, before | after | ss, -40 C, 1.08 V, passives high, before | after |
 |------|------|------|------|------|
@@ -62,13 +62,13 @@ Table 5 of the README gives the sized slice. The sizing's own choice of current 
 
 The first sized slices failed cases that the equations did not yet hold, and each led to a term of the sizing (`doc/design_review.rst`, Section 5). Two were found between the corners at ff, 85 C, 1.32 V.
 
-On the first sized slice (12 inverter units, 9 sink units, the bias switch at 0.35 um) the dark period settled in 648.7 ns there with passives low and 507.0 ns with passives high (`make crossings` before this change). The PMOS half of the bias switch, lvt at 0.35 um, has its gate only about 0.3 V past its source when open. It leaked about 10 pA a finger from gp toward vbp, and the output drifted 0.55 mV/us over the 5 us hold that gives the settled value. The off-state tables, the hold drift in the settling prediction, its criterion and lengths up to 1 um for the hold switches moved the bias switch to 1/0.5 um. The case now settles in 465.2 ns, with the output drifting 0.10 mV/us over the dark hold (`make signoff`). The sizing predicts 0.057 mV/us there, about half. It reads the off-state table at a fixed 15 mV across the bias switch, where the run held 17.7 mV, and the rest of the gap is not explained yet. The leak of one device at that bias agrees with a fresh ngspice operating point within 3 % (`tests/test_sizing.py`).
+On the first sized slice (12 inverter units, 9 sink units, the bias switch at 0.35 um) the dark period settled in 648.7 ns there with passives low and 507.0 ns with passives high (`make crossings` before commit 797578f). The PMOS half of the bias switch, lvt at 0.35 um, has its gate only about 0.3 V past its source when open. It leaked about 10 pA a finger from gp toward vbp, and the output drifted 0.55 mV/us over the 5 us hold that gives the settled value. The off-state tables, the hold drift in the settling prediction, its criterion and lengths up to 1 um for the hold switches moved the bias switch to 1/0.5 um. The case then settled in 465.2 ns, with the output drifting 0.10 mV/us over the dark hold (`make signoff` at commit 797578f). The sizing predicts 0.057 mV/us there, about half. It reads the off-state table at a fixed 15 mV across the bias switch, where the run held 17.7 mV, and the rest of the gap is not explained yet. The leak of one device at that bias agrees with a fresh ngspice operating point within 3 % (`tests/test_sizing.py`).
 
 Mismatch at the same case once failed with a seed that CI does not use. With seed 404, one of 20 samples of the 13-unit slice settled in 505.0 ns and one printed 6.22 % gain error (`signoff sim signoff/colamp_sky130.toml step --corner ff_cold --at temp=85 --at vdd=1.32 --samples 20 --seed 404`). The gain error was the Newton error that the floating gates keep at the default reltol: on the present slice the same seed printed 5.87 % in one sample at the default and 1.90 % at 1e-6, and with the bench at 1e-6 its 20 samples met every row, with 491.0 ns, 2.929 uA and 2.340 % at most. A change of the bench's device order, when its bias edge moved into an include, changed which values signoff's 20 fixed seeds draw, and with those draws the 13-unit slice settled in up to 532.4 ns, which led to the 14 units of Section 4.
 
 The supply current of the clock edges was 0.12 uA over the sizing's estimate at ff, 85 C, 1.32 V, from crowbar current in the bench's phase buffers. The allowance per phase line is therefore 16 fF, read from that run, and with it the supply current predictions lie within 3 % of the measured ones.
 
-The nominal cases at 1.08 and 1.32 V are kept as the rows gain_error_ff_hot, settling_ff_hot and supply_current_ff_hot. In the crossing study of the present slice of 14 inverter units every case met every row, the worst settling 447.8 ns and the greatest supply current 2.854 uA, both at 85 C and 1.32 V (`make crossings`, `doc/crossings.md`).
+The nominal cases at 1.08 and 1.32 V are kept as the rows gain_error_ff_hot, settling_ff_hot and supply_current_ff_hot, and the README, Section 6, gives the crossing study of the present slice.
 
 ## 5 Offset and Faults on the Slice of 13 Units
 
