@@ -92,6 +92,9 @@ Xdut col out vref vbp vbn vcp vcn phi1 phi1_b phi1e phi1e_b phi2 phi2_b rst rst_
 .control
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that time points closer than the default six digits
+* resolve still increase in the table
+set numdgt=12
 
 * Each photocurrent has a run of its own from the same dark start. A
 * single 10 us run with a dark period between the levels left the dark

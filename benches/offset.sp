@@ -109,17 +109,24 @@ Xdut col out vref vbp vbn vcp vcn phi1 phi1_b phi1e phi1e_b phi2 phi2_b rst rst_
 * Run
 * ------------------------------------------------------------------
 
-* reltol is 1e-6 because the floating gates and x keep the Newton error of
+* reltol is 1e-5 because the floating gates and x keep the Newton error of
 * every switch edge as charge. At the default of 1e-3 one of signoff's 40
-* samples jumped by 1.2 mV of offset between its last two periods, and at
-* 1e-6 it moved by 2.6 uV.
-.options reltol=1e-6
+* samples of an earlier slice jumped by 1.2 mV of offset between its last
+* two periods, and at 1e-6 it moved by 2.6 uV. On the present slice the
+* 40 samples at 1e-5 with a 5 ns step at most lay within 26 uV of their
+* offsets at 1e-6 and 2 ns, each moving at most 20 uV over its last
+* period, where at 1e-4 nine of them moved more than the bench's 50 uV
+* (doc/ci-budget.md, Section 3).
+.options reltol=1e-5
 
 .control
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that time points closer than the default six digits
+* resolve still increase in the table
+set numdgt=12
 
-tran 0.2n 6u 0 2n
+tran 0.2n 6u 0 5n
 wrdata offset_wave.txt v(out) v(col) v(vref)
 echo "period         = 1e-6"    > offset_times.txt
 echo "previous_start = 4e-6"    >> offset_times.txt

@@ -89,6 +89,9 @@ Xdut col out vref vbp vbn vcp vcn phi1 phi1_b phi1e phi1e_b phi2 phi2_b rst rst_
 .control
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that time points closer than the default six digits
+* resolve still increase in the table
+set numdgt=12
 save v(out) v(vdd)
 tran 0.2n 32u 0 2n
 wrdata psrr_wave.txt v(out) v(vdd)

@@ -91,22 +91,28 @@ Xdut col out vref vbp vbn vcp vcn phi1 phi1_b phi1e phi1e_b phi2 phi2_b rst rst_
 * Run
 * ------------------------------------------------------------------
 
-* reltol is 1e-6, as in the step and offset benches, because the
-* floating gates and x keep the Newton error of every switch edge as
-* charge. At the default the offset bench moved by 1.2 mV between two
-* periods, which is 2.4 mV at out against the 3 mV band.
-.options reltol=1e-6
+* reltol is 1e-5 and the step 5 ns at most, as in the step and offset
+* benches, because the floating gates and x keep the Newton error of
+* every switch edge as charge. At the default the offset bench moved by
+* 1.2 mV between two periods, which is 2.4 mV at out against the 3 mV
+* band. At tt this form counted the same periods for every line, out,
+* gain and current as reltol 1e-6 with 2 ns (doc/ci-budget.md, Section 3).
+.options reltol=1e-5
 
 .control
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that time points closer than the default six digits
+* resolve still increase in the table
+set numdgt=12
 
 * photocurrent trim
 * The trim runs start powered from the operating point and read the
 * CDS step of the dark period 2 to 3 us and the full-scale period after
 * it. The secant search is that of benches/step.sp, held within a
 * factor of 4 and below 25 uA, so a starved column ends with a step out
-* of range instead of a runaway photocurrent.
+* of range instead of a runaway photocurrent, and its runs are the same
+* cheap form, at reltol 1e-4 and a 10 ns step at most.
 set photo = 2.5e-6
 set photo_last = 0
 set step_last = 0
@@ -114,7 +120,8 @@ repeat 5
   alterparam iph = $photo
   alterparam powered = 1
   reset
-  tran 0.2n 4u 0 2n
+  option reltol=1e-4
+  tran 0.2n 4u 0 10n
   meas tran trim_dark_signal find v(col) at=2469n
   meas tran trim_dark_reset  find v(col) at=2989n
   meas tran trim_full_signal find v(col) at=3469n
@@ -138,7 +145,7 @@ end
 alterparam iph = $photo
 alterparam powered = 0
 reset
-tran 0.2n 128u 0 2n uic
+tran 0.2n 128u 0 5n uic
 wrdata startup_wave.txt v(out) v(col) i(vdd) i(vcolumn) i(vref) v(vbp) v(vbn) v(vcp) v(vcn)
 echo "period    = 1e-6"    > startup_times.txt
 echo "periods   = 128"     >> startup_times.txt

@@ -144,15 +144,21 @@ Xdut col out vref vbp vbn vcp vcn phi1 phi1_b phi1e phi1e_b phi2 phi2_b rst rst_
 * Run
 * ------------------------------------------------------------------
 
-* reltol is 1e-6 because the floating gates and x keep the Newton error
+* reltol is 1e-5 because the floating gates and x keep the Newton error
 * of every switch edge as charge. At the default, one of 20 mismatch
-* samples at ff, 85 C, 1.32 V (seed 404) printed 5.87 % gain error at
-* the end of phi2, and 1.90 % at 1e-6.
-.options reltol=1e-6
+* samples of an earlier slice at ff, 85 C, 1.32 V (seed 404) printed
+* 5.87 % gain error at the end of phi2, and 1.90 % at 1e-6. On the
+* present slice the same 20 samples lay within 0.29 points of their
+* gain error at 1e-6 when run at 1e-4 and within 0.05 points at 1e-5
+* (doc/ci-budget.md, Section 3).
+.options reltol=1e-5
 
 .control
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that time points closer than the default six digits
+* resolve still increase in the table
+set numdgt=12
 
 * Xrefn_3, the lowest unit of a reference string, sees the sink's gate
 * and source voltages, so its saturation voltage stands for the sink's.
@@ -161,16 +167,22 @@ save all @m.xrefn_3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 * photocurrent trim
 * The full-scale step is trimmed on the first five periods by a secant
 * search from zero, because reset lag and the follower make the step
-* depart from proportional. Two or three runs are usual. Each step is
-* held within a factor of 4 and below 25 uA, so a starved column ends
-* with a step out of range instead of a runaway photocurrent.
+* depart from proportional. Two runs are usual. Each step is held
+* within a factor of 4 and below 25 uA, so a starved column ends with a
+* step out of range instead of a runaway photocurrent. The trim runs
+* are a cheap form of the measured run, at reltol 1e-4 and a 10 ns
+* step at most, because the column line that they read is driven and
+* keeps no charge: at tt their step lay 0.1 mV from that of the
+* measured run (doc/ci-budget.md, Section 3). The measured run reads the
+* step it gets, and one more than 2 % from full scale voids every figure.
 set photo = 2.5e-6
 set photo_last = 0
 set step_last = 0
 repeat 6
   alterparam iph = $photo
   reset
-  tran 0.2n 5u 0 2n
+  option reltol=1e-4
+  tran 0.2n 5u 0 10n
   meas tran trim_dark_signal find v(col) at=3469n
   meas tran trim_dark_reset  find v(col) at=3989n
   meas tran trim_full_signal find v(col) at=4469n
@@ -186,10 +198,10 @@ repeat 6
   set photo = "$&next"
 end
 
-* final run
+* measured run, at the deck's own reltol, which reset restores
 alterparam iph = $photo
 reset
-tran 0.2n 17u 0 2n
+tran 0.2n 17u 0 5n
 let vdsat_sink = @m.xrefn_3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 wrdata step_wave.txt v(out) v(col) i(vdd) i(vcolumn) i(vref) vdsat_sink v(xdut.x) v(xdut.gn) v(xdut.gp) v(xpixel.pd) v(col_kit) v(xkit.pd)
 meas tran pd_dark_kit find v(xkit.pd) at=3469n

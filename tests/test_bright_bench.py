@@ -263,9 +263,11 @@ def test_levels_and_loads_follow_the_step_bench():
     sky130 = config_file.load(ROOT / "configs" / "sky130.toml")
     assert float(_param("vref_v")) == sky130.bias["vref"]
     assert float(_param("ibias_ua")) == sky130.bias["ibias_ua"]
-    for line in ("Cout  out  0 500f", "Ccol  col  0 500f", ".include pixel3t.spice", ".include bias.spice",
-                 ".options reltol=1e-6"):
+    for line in ("Cout  out  0 500f", "Ccol  col  0 500f", ".include pixel3t.spice", ".include bias.spice"):
         assert line in DECK and line in step
+    # the bright bench keeps the tighter reltol that the step bench had; no
+    # recorded case of its own allows a looser one
+    assert ".options reltol=1e-6" in DECK and ".options reltol=1e-5" in step
 
 
 # ------------------------------------------------------------------
