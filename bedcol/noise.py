@@ -3,6 +3,7 @@
 # ==================================================================
 
 import argparse
+import functools
 import json
 import math
 import os
@@ -27,7 +28,7 @@ BENCHES = ROOT / "benches"
 
 NOMINAL_GAIN = 2.0
 MIN_SAMPLES  = 100
-KEEP         = 0.90      # share of a white source's variance that a step must pass through its pole
+KEEP         = 0.75      # share of a white source's variance that a step passes through its pole
 STEP_CEILING = 50e-9     # no source steps more coarsely, so a bias line still sees its band
 PERIOD       = 1e-6
 WARMUP       = 3         # periods before the first sample, for the bias lines
@@ -84,6 +85,7 @@ HELD = {
 }
 FLOATING = ("x", "gn", "gp")      # nets held through an inductor in the transfer phase
 HOLD_HENRY = 1e9
+NOISE_SEED = "BEDCOL_NOISE_SEED"  # environment variable of a new draw of the noise sources
 
 
 class NoiseError(BedcolError):
@@ -206,6 +208,7 @@ def node_capacitance(netlist, net, extra=0.0):
 # Time steps, windows and amplitudes
 # ------------------------------------------------------------------
 
+@functools.lru_cache(maxsize=None)
 def passed_share(step, corner):
     """Share of a white source's variance that a source of this step passes
     through a single pole at corner (Hz). The source holds linearly
@@ -306,22 +309,31 @@ class Source:
     step: float = 0.0
     inside: bool = True  # inside the slice, or a bench device
     windows: list = None # (end in the period, length) in s, or None for all the time
+    period: float = PERIOD
 
     def __post_init__(self):
         if not self.step:
             self.step = time_step(self.corner)
 
     @property
+    def share(self):
+        """Share of the source's variance that its step passes through its pole."""
+        return passed_share(self.step, self.corner)
+
+    @property
     def rms(self):
-        return amplitude(self.density, self.step)
+        """rms of the samples, divided by the square root of the share that
+        the step passes, so that the pole sees the whole density."""
+        return amplitude(self.density, self.step) / math.sqrt(self.share)
 
     def waveform(self, periods, seed):
         """Times and values: Gaussian samples at every step inside the
         windows, zero at each window's ends and between them, from a
-        generator of its own."""
-        rng = np.random.default_rng([seed, zlib.crc32(self.name.encode())])
+        generator of its own. seed is a number or a tuple of numbers."""
+        entropy = list(seed) if isinstance(seed, tuple) else [seed]
+        rng = np.random.default_rng([*entropy, zlib.crc32(self.name.encode())])
         times, values = [], []
-        for piece in window_times(self.windows, self.step, periods):
+        for piece in window_times(self.windows, self.step, periods, self.period):
             draw = rng.normal(0.0, self.rms, piece.size)
             if self.windows:
                 draw[0] = draw[-1] = 0.0
@@ -600,7 +612,7 @@ class Run:
     netlist: Path         # the slice as signoff extracted it
     temp: float
     vdd: float
-    seed: int
+    seed: int | tuple     # signoff's seed, or that and the noise seed of NOISE_SEED
     overrides: dict = field(default_factory=dict)   # deck parameters that signoff sets
 
     @classmethod
@@ -613,7 +625,23 @@ class Run:
                      if key.startswith("SIGNOFF_")}
         return cls(Path(os.environ["SIGNOFF_DIR"]), [f".include {os.environ['SIGNOFF_HEADER']}"],
                    Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_TEMP"]),
-                   float(os.environ["SIGNOFF_VDD"]), int(os.environ.get("SIGNOFF_SEED") or 1), overrides)
+                   float(os.environ["SIGNOFF_VDD"]), noise_seed(os.environ), overrides)
+
+
+def noise_seed(environment):
+    """The seed of the noise sources' draws: signoff's seed, which moves only
+    with the mismatch samples, and, where NOISE_SEED is set, that number
+    beside it, for a new draw outside CI. CI leaves NOISE_SEED unset."""
+    try:
+        base = int(environment.get("SIGNOFF_SEED") or 1)
+    except ValueError:
+        raise NoiseError(f"SIGNOFF_SEED '{environment.get('SIGNOFF_SEED')}' is not a whole number") from None
+    extra = environment.get(NOISE_SEED)
+    if extra is None:
+        return base
+    if not re.fullmatch(r"\d+", extra.strip()):
+        raise NoiseError(f"{NOISE_SEED} '{extra}' is not a whole number")
+    return (base, int(extra))
 
 
 def set_params(text, overrides):
@@ -964,7 +992,7 @@ def main(argv=None):
         netlist, sources = _prepare(run)
         for source in sources:
             print(f"noise source {source.name}: {source.kind}, density {source.density:.4g}, "
-                  f"band {source.corner:.4g} Hz, step {source.step:.4g} s, rms {source.rms:.4g}")
+                  f"band {source.corner:.4g} Hz, step {source.step:.4g} s, share {source.share:.4f}, rms {source.rms:.4g}")
         if arguments.what == "bench":
             samples = run_bench(run, sources, netlist)
             lines, notes = bench_figures(samples, _vref(run))

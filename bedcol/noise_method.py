@@ -2,8 +2,9 @@
 # noise_method.py  Static checks of the transient noise sources
 # ==================================================================
 
+import argparse
+import dataclasses
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,12 +15,14 @@ from bedcol import BedcolError
 from bedcol import noise
 from bedcol.equations import BOLTZMANN, kelvin
 
-TOLERANCE   = 0.15       # rms ratio, either way
-OPENINGS    = 400        # sampled case, one opening a period
+TOLERANCE   = 0.15       # rms ratio of the held case, either way
+SAMPLED_TOLERANCE = 0.06 # rms ratio of the sampled case, either way (architecture, Section 6.3)
+OPENINGS    = 1000       # sampled case: 2.2 % standard error in rms (architecture, Section 6.3)
 HELD_SPAN   = 40e-6      # held case transient, s
 HELD_SKIP   = 2e-6       # settling after the start, s
 HELD_GRID   = 2e-9       # held case read every, s
 READ_AFTER  = 10e-9      # sampled case read after the opening edge, s
+SETTLE_TAUS = 10.0       # sampled case: the switch conducts this many time constants before its window
 
 # Switches whose sampled noise the bench keeps on a capacitor. The phi2
 # switch is left out because its step follows the transfer loop's band.
@@ -80,9 +83,26 @@ def _line(netlist, name):
     raise MethodError(f"no line for {name} in the netlist")
 
 
+def compressed(source, settle=SETTLE_TAUS, read=READ_AFTER):
+    """The source with its window in a period of its own, as short as the
+    case allows: the switch conducts for settle time constants of its pole
+    before the window opens, the window keeps the bench's length, and the
+    switch stays open until the read and a guard as long again. The step,
+    the rms and the share it passes are the bench's. Returns the source,
+    the period and the opening's time in it."""
+    if not source.windows:
+        end = noise.PHASE_ENDS[noise.SAMPLED_AT[source.term][0]]
+        return source, noise.PERIOD, end
+    length = max(length for _end, length in source.windows)
+    end = settle / (2 * math.pi * source.corner) + length
+    period = end + 2 * read
+    return dataclasses.replace(source, windows=[(end, length)], period=period), period, end
+
+
 def sampled_deck(header, netlist, source, levels, vdd, openings=OPENINGS, seed=1):
     """One switch of the slice, its fingers as extracted, its series source
-    as the bench has it, onto the capacitance of its floating net."""
+    as the bench has it, onto the capacitance of its floating net, opened
+    once in each short period of compressed()."""
     fingers = [device for device in netlist.transistors if device.name in source.device.split()]
     if not fingers:
         raise MethodError(f"no fingers for {source.name}")
@@ -90,14 +110,14 @@ def sampled_deck(header, netlist, source, levels, vdd, openings=OPENINGS, seed=1
     first = fingers[0]
     floating = first.source if first.drain == driven else first.drain
     capacitance = noise.node_capacitance(netlist, floating)
-    end = noise.PHASE_ENDS[noise.SAMPLED_AT[source.term][0]]
-    off = noise.PERIOD - end - 1e-9
+    short, period, end = compressed(source)
+    off = period - end - 1e-9
 
     lines = [f"{source.term} opened {openings} times onto its capacitance", *header,
              f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0", f"Vdrive drive 0 {levels[driven]:.6g}",
-             f"Vnoise_{source.name} noisy drive {source.function(openings, seed)}",
-             f"Vgate_n gate_n 0 PULSE({vdd:g} 0 {end - 1e-9:.6e} 1n 1n {off:.6e} {noise.PERIOD:g})",
-             f"Vgate_p gate_p 0 PULSE(0 {vdd:g} {end - 1e-9:.6e} 1n 1n {off:.6e} {noise.PERIOD:g})",
+             f"Vnoise_{source.name} noisy drive {short.function(openings, seed)}",
+             f"Vgate_n gate_n 0 PULSE({vdd:g} 0 {end - 1e-9:.6e} 1n 1n {off:.6e} {period:.6e})",
+             f"Vgate_p gate_p 0 PULSE(0 {vdd:g} {end - 1e-9:.6e} 1n 1n {off:.6e} {period:.6e})",
              f"Chold held 0 {capacitance:.6e}"]
     for device in fingers:
         words = _line(netlist, device.name)
@@ -110,9 +130,9 @@ def sampled_deck(header, netlist, source, levels, vdd, openings=OPENINGS, seed=1
         lines.append(" ".join([words[0], drain, gate, source_net, bulk] + words[5:]))
 
     control = [".options reltol=1e-5", ".control", "set wr_singlescale",
-               f"tran 0.2n {openings * noise.PERIOD:.6e} 0 10n",
+               f"tran 0.2n {openings * period:.6e} 0 {min(10e-9, period / 10):.6e}",
                "let k = 0", f"while k < {openings}",
-               f"  let at_read = {end + READ_AFTER:.6e} + k * {noise.PERIOD:g}",
+               f"  let at_read = {end + READ_AFTER:.6e} + k * {period:.6e}",
                "  meas tran held_read find v(held) at = $&at_read",
                "  echo \"$&held_read\" >> sampled_values.txt",
                "  let k = k + 1", "end", "quit", ".endc", ".end"]
@@ -212,11 +232,17 @@ def held_figures(folder, chosen, skip=HELD_SKIP, span=HELD_SPAN):
 # Runs
 # ------------------------------------------------------------------
 
-def run(run, openings=OPENINGS):
+def _sources(run):
     text = run.netlist.read_text(errors="replace")
     netlist = noise.classify(noise.read_netlist(text, "col_slice"))
     params = noise.read_params(noise.deck_text(run))
     sources, values = noise.size_sources(run, netlist, params)
+    return netlist, sources, values
+
+
+def run_sampled(run, openings=OPENINGS):
+    """The sampled case of every switch that the bench keeps on a capacitor."""
+    netlist, sources, values = _sources(run)
     levels = {net: values[f"phi1 v({noise._top(net)})"] for net in ("vref", "out", "vbp")
               if f"phi1 v({noise._top(net)})" in values}
     levels.setdefault("vref", values.get("phi1 v(xdut.x)"))
@@ -238,21 +264,30 @@ def run(run, openings=OPENINGS):
         result.rename(run.folder / f"sampled_{source.term}.txt")
         cases.append(Case(source.term.replace("_switch", ""), sampled_rms(values_read),
                           ktc_rms(capacitance, run.temp)))
+    if len(cases) != len(SAMPLED_TERMS):
+        raise MethodError(f"{len(cases)} sampled cases ran, not {len(SAMPLED_TERMS)}")
+    return cases
 
+
+def run_held(run):
+    """The held case of the inverter's sources against its integrated .noise."""
+    netlist, sources, _values = _sources(run)
     for source in sources:
         if source.term == HELD_TERM:
             _DEVICES[source.name] = [device for device in netlist.transistors if device.role == source.name]
     held_text = (run.folder / "noise_held.sp").read_text()
     (run.folder / "noise_held_case.sp").write_text(held_case_deck(held_text, sources, seed=run.seed))
     noise.ngspice(run.folder, "noise_held_case.sp")
-    cases.append(held_figures(run.folder, [source for source in sources if source.term == HELD_TERM]))
-    return cases
+    return [held_figures(run.folder, [source for source in sources if source.term == HELD_TERM])]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bedcol.noise_method")
+    parser.add_argument("case", choices=("sampled", "held"))
+    arguments = parser.parse_args(argv)
     try:
         case_run = noise.Run.from_environment()
-        cases = run(case_run)
+        cases = run_sampled(case_run) if arguments.case == "sampled" else run_held(case_run)
     except BedcolError as error:
         print(f"noise_method: {error}", file=sys.stderr)
         return 1

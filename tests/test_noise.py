@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import quad
 
 from bedcol import noise
 from bedcol.equations import BOLTZMANN
@@ -75,6 +76,53 @@ def test_time_step_passes_keep_and_no_more():
     assert noise.passed_share(1.05 * step, corner) < noise.KEEP + 0.01
     # a faster pole needs a finer step
     assert noise.time_step(2 * corner) < step
+
+
+def test_rms_is_raised_by_the_share_its_step_passes():
+    # A step of 0.1 us through a 1 MHz pole: the share integrated apart by
+    # quadrature over the whole axis, where passed_share stops at 200 times
+    # the corner, which leaves 0.3 % of the pole's variance out.
+    source = noise.Source("x_switch", "x_switch", "series", "X0", "vref", "", 1e-16, 1e6, step=1e-7)
+    apart = quad(lambda x: np.sinc(0.1 * x) ** 4 / (1 + x * x), 0, 2000, limit=2000)[0] / (math.pi / 2)
+    assert apart == pytest.approx(0.762, abs=1e-3)
+    assert source.share == pytest.approx(apart, abs=5e-3)
+    assert source.rms == pytest.approx(math.sqrt(1e-16 / 2e-7) / math.sqrt(apart), rel=5e-3)
+    # a step far finer than the pole passes nearly all, and is raised by little
+    fine = noise.Source("x_switch", "x_switch", "series", "X0", "vref", "", 1e-16, 1e6, step=1e-10)
+    assert fine.rms == pytest.approx(math.sqrt(1e-16 / 2e-10), rel=1e-3)
+
+
+def test_sized_step_passes_keep_of_the_variance():
+    source = noise.Source("az_switch", "az_switch", "series", "X2", "out", "", 1e-16, 4e8)
+    assert noise.KEEP <= source.share < noise.KEEP + 0.01
+
+
+@pytest.mark.parametrize("environment, seed", [
+    ({}, 1),
+    ({"SIGNOFF_SEED": "7"}, 7),
+    ({"SIGNOFF_SEED": "7", "BEDCOL_NOISE_SEED": "31"}, (7, 31)),
+    ({"BEDCOL_NOISE_SEED": " 31 "}, (1, 31)),
+])
+def test_noise_seed_from_the_environment(environment, seed):
+    assert noise.noise_seed(environment) == seed
+
+
+@pytest.mark.parametrize("environment", [{"BEDCOL_NOISE_SEED": "abc"}, {"BEDCOL_NOISE_SEED": ""},
+                                         {"BEDCOL_NOISE_SEED": "-3"}, {"SIGNOFF_SEED": "x"}])
+def test_garbled_noise_seed_is_refused(environment):
+    with pytest.raises(noise.NoiseError, match="whole number"):
+        noise.noise_seed(environment)
+
+
+def test_a_noise_seed_draws_anew_and_none_keeps_the_draw():
+    source = _source([(465e-9, 20e-9)])
+    _, fixed = source.waveform(3, seed=1)
+    _, again = source.waveform(3, seed=noise.noise_seed({}))
+    _, new = source.waveform(3, seed=noise.noise_seed({"BEDCOL_NOISE_SEED": "5"}))
+    _, other = source.waveform(3, seed=noise.noise_seed({"BEDCOL_NOISE_SEED": "6"}))
+    assert np.array_equal(fixed, again)
+    assert not np.array_equal(fixed, new)
+    assert not np.array_equal(new, other)
 
 
 def test_bad_step_or_density_fails():

@@ -69,6 +69,86 @@ def test_worst_case_of_nothing_fails():
 
 
 # ------------------------------------------------------------------
+# Sampled case in a second simulation
+# ------------------------------------------------------------------
+
+# A switch of 10 kohm onto 100 fF: a pole at 159 MHz, sqrt(kT/C) 203.6 uV
+# at 27 C. Each opening is solved exactly for the source's piecewise-linear
+# samples through the RC, from rest at the window's start, and read where
+# the window ends, where the switch opens.
+RESISTANCE, CAPACITANCE = 10e3, 100e-15
+
+
+def _switch_source():
+    tau = RESISTANCE * CAPACITANCE
+    corner = 1 / (2 * math.pi * tau)
+    density = 4 * BOLTZMANN * kelvin(27.0) * RESISTANCE
+    return noise.Source("x_switch", "x_switch", "series", "X0", "vref", "", density, corner,
+                        windows=[(470e-9, noise.WINDOW_TAUS * tau)])
+
+
+def _rc_sampled(source, openings, seed=1):
+    short, period, end = noise_method.compressed(source)
+    tau = RESISTANCE * CAPACITANCE
+    times, values = short.waveform(openings, seed)
+    held = []
+    for index in range(openings):
+        opens = index * period + end
+        inside = (times >= index * period) & (times < (index + 1) * period)
+        grid, level = times[inside], values[inside]
+        grid = np.append(grid[grid < opens], opens)
+        level = np.interp(grid, times[inside], values[inside])
+        v = 0.0
+        for t0, t1, u0, u1 in zip(grid[:-1], grid[1:], level[:-1], level[1:]):
+            slope = (u1 - u0) / (t1 - t0)
+            decay = math.exp(-(t1 - t0) / tau)
+            v = u1 - slope * tau + (v - u0 + slope * tau) * decay
+        held.append(v)
+    return noise_method.Case("x", noise_method.sampled_rms(held),
+                             noise_method.ktc_rms(CAPACITANCE, 27.0))
+
+
+def test_sampled_case_by_second_simulation_reads_one():
+    source = _switch_source()
+    assert noise.KEEP <= source.share < noise.KEEP + 0.01
+    case = _rc_sampled(source, 4000)
+    assert case.ratio == pytest.approx(1.0, abs=0.03)
+    assert noise_method.ratio_ok(case.ratio, noise_method.SAMPLED_TOLERANCE)
+
+
+class _Uncorrected(noise.Source):
+    """A planted fault: the step's rms without the share that it passes."""
+
+    @property
+    def rms(self):
+        return noise.amplitude(self.density, self.step)
+
+
+def test_planted_uncorrected_step_fails_the_sampled_case():
+    right = _switch_source()
+    planted = _Uncorrected(**{name: getattr(right, name) for name in right.__dataclass_fields__})
+    case = _rc_sampled(planted, 4000)
+    assert case.ratio == pytest.approx(math.sqrt(right.share), abs=0.03)
+    assert not noise_method.ratio_ok(case.ratio, noise_method.SAMPLED_TOLERANCE)
+
+
+@pytest.mark.parametrize("ratio, ok", [(1.059, True), (1.061, False), (0.941, True), (0.939, False)])
+def test_sampled_ratio_just_past_each_limit(ratio, ok):
+    assert noise_method.ratio_ok(ratio, noise_method.SAMPLED_TOLERANCE) is ok
+
+
+def test_compressed_period_keeps_the_window_and_the_step():
+    source = _switch_source()
+    short, period, end = noise_method.compressed(source)
+    assert short.step == source.step and short.rms == pytest.approx(source.rms)
+    assert short.windows == [(end, source.windows[0][1])]
+    assert end == pytest.approx(20 * RESISTANCE * CAPACITANCE)
+    assert period == pytest.approx(end + 2 * noise_method.READ_AFTER)
+    times, values = short.waveform(3, seed=1)
+    assert times.max() < 3 * period + 3 * source.step
+
+
+# ------------------------------------------------------------------
 # Held case
 # ------------------------------------------------------------------
 
