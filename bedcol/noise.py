@@ -260,14 +260,18 @@ def window_times(windows, step, periods, period=PERIOD):
     # Every grid is anchored at time zero, so that sources whose steps nest
     # share their time points and the simulator breaks at no more of them.
     # A window runs two steps past its end, so the source is still whole
-    # while the switch opens.
-    pieces = []
+    # while the switch opens. Where that tail reaches the next window, the
+    # two are one piece, so that the times of the source always increase.
+    ranges = []
     for index in range(periods):
         for end, length in spans:
             first = math.ceil((index * period + end - length) / step - 1e-6)
             last = math.floor((index * period + end) / step + 1e-6) + 2
-            pieces.append(np.arange(first, last + 1) * step)
-    return pieces
+            if ranges and first <= ranges[-1][1] + 1:
+                ranges[-1][1] = max(ranges[-1][1], last)
+            else:
+                ranges.append([first, last])
+    return [np.arange(first, last + 1) * step for first, last in ranges]
 
 
 def nest_steps(sources):

@@ -159,6 +159,21 @@ def test_overlapping_or_oversized_windows_fail():
         noise.window_times([(470e-9, 500e-9)], 1e-9, 2)
 
 
+def test_a_tail_reaching_the_next_window_joins_it():
+    # The column source at ff_cold: a step of 26.62 ns and windows of
+    # 459 ns ending at 470 and 990 ns. The tail of two steps past 990 ns
+    # reached the next period's first window, and the times of the source
+    # ran backwards, which stopped ngspice ("breakpoint in the past").
+    windows = noise.windows_for([470e-9, 990e-9], 45.9e-9)
+    assert windows is not None
+    pieces = noise.window_times(windows, 26.62e-9, 3)
+    times = np.concatenate(pieces)
+    assert np.all(np.diff(times) > 0)
+    assert len(pieces) < 3 * len(windows)
+    # windows far apart keep a piece each
+    assert len(noise.window_times([(465e-9, 20e-9), (990e-9, 20e-9)], 1e-9, 3)) == 6
+
+
 def _source(windows, step=1e-9, name="az_switch"):
     return noise.Source(name, "az_switch", "series", "X2 X3", "out", "", 1e-16, 1e8, step=step, windows=windows)
 
