@@ -28,7 +28,7 @@ BENCHES = ROOT / "benches"
 
 NOMINAL_GAIN = 2.0
 MIN_SAMPLES  = 100
-KEEP         = 0.75      # share of a white source's variance that a step passes through its pole
+KEEP         = 0.90      # share of a white source's variance that a step passes through its pole
 STEP_CEILING = 50e-9     # no source steps more coarsely, so a bias line still sees its band
 PERIOD       = 1e-6
 WARMUP       = 3         # periods before the first sample, for the bias lines

@@ -79,12 +79,14 @@ def test_worst_case_of_nothing_fails():
 RESISTANCE, CAPACITANCE = 10e3, 100e-15
 
 
-def _switch_source():
+def _switch_source(keep=0.75):
+    """The switch's source with a step that passes keep of its variance; 0.75
+    is coarser than the bench's, so that an uncorrected step reads 0.87."""
     tau = RESISTANCE * CAPACITANCE
     corner = 1 / (2 * math.pi * tau)
     density = 4 * BOLTZMANN * kelvin(27.0) * RESISTANCE
     return noise.Source("x_switch", "x_switch", "series", "X0", "vref", "", density, corner,
-                        windows=[(470e-9, noise.WINDOW_TAUS * tau)])
+                        step=noise.time_step(corner, keep), windows=[(470e-9, noise.WINDOW_TAUS * tau)])
 
 
 def _rc_sampled(source, openings, seed=1):
@@ -109,11 +111,12 @@ def _rc_sampled(source, openings, seed=1):
 
 
 def test_sampled_case_by_second_simulation_reads_one():
-    source = _switch_source()
-    assert noise.KEEP <= source.share < noise.KEEP + 0.01
-    case = _rc_sampled(source, 4000)
-    assert case.ratio == pytest.approx(1.0, abs=0.03)
-    assert noise_method.ratio_ok(case.ratio, noise_method.SAMPLED_TOLERANCE)
+    for keep in (0.75, noise.KEEP):
+        source = _switch_source(keep)
+        assert keep <= source.share < keep + 0.01
+        case = _rc_sampled(source, 4000)
+        assert case.ratio == pytest.approx(1.0, abs=0.03)
+        assert noise_method.ratio_ok(case.ratio, noise_method.SAMPLED_TOLERANCE)
 
 
 class _Uncorrected(noise.Source):
