@@ -320,7 +320,7 @@ The Design Review of the Column Amplifier Plan, Section 5, gives the findings on
      - The array benches do not fit the CI hour: about 12,000 CPU s for both kits with arrays against 7,200 on 2 cores.
      - serious
      - A budget in CPU seconds per bench and cheaper forms of the slice benches.
-     - Not built yet: the bench cost issue; ``bedcol:design_review:V8`` in ``signoff/pending``.
+     - ``doc/ci-budget.md``: every bench and fault in CPU seconds before and after, the tolerances by record, and the plan for SG13G2 and the arrays. The photocurrent trim runs in a cheap form and the step, offset and start-up benches at reltol 1e-5, which took the SKY130 spec and faults from 5617 CPU s (commit a2740d5) to about 3,460 (doc/ci-budget.md, Section 2); the 2,000 of the budget is missed and stands as ``bedcol:ci:slice_cpu_sky130``, and the 2-core hour as ``bedcol:ci:two_core_hour``. Not built yet: array_noise with every column in one run per corner (the array bench issue); ``bedcol:design_review:V8`` in ``signoff/pending``.
 
 7 Review of the Plan Changed After Section 5
 ============================================
@@ -340,12 +340,12 @@ The plan was changed for the findings of Section 6, and one more reading of it f
      - A noise step that keeps 0.85 of a source's variance reads its rms at 0.92, and the landed sources, which keep 0.90, are not corrected either.
      - serious
      - Each source's rms is divided by the square root of the share its step passes, and the sampled case is held within 6 % at every corner.
-     - Not built yet: the bench cost issue; ``bedcol:design_review:D1`` in ``signoff/pending``.
+     - ``bedcol/noise.py`` corrects every source; the sampled case is the bench noise_sampled at the three corners with 1000 openings, rows noise_method_x, _az, _vbp and _rst within 0.94 to 1.06. ``tests/test_noise_method.py`` solves the sampled case a second time in numpy, where the corrected source reads within 3 % of 1.00 and a planted uncorrected step at 0.75 of the variance fails. The steps stay at 0.90: at 0.75 the sampled case passed but the bench's figures moved by about three standard errors (``doc/ci-budget.md``, Section 3.5). The auto-zero switch reads 0.918 at ff_cold, a listed miss (``colamp_sky130:spec:noise_method_az``), so D1 stays in ``signoff/pending`` in part. The noise rows rose by about 5 % (``doc/noise.md``, Section 4).
    * - D2
      - The CPU budget does not add up: 100 samples of 16 columns cost 8,160 to 13,440 CPU s a kit.
      - serious
      - array_noise in parallel runs of at most 15 minutes per corner, its sample count set from both error rates, and the 2-core hour listed with its figure while missed.
-     - Not built yet: the bench cost and array bench issues; ``bedcol:design_review:D2`` in ``signoff/pending``.
+     - ``doc/ci-budget.md``, Section 5: the CPU seconds of both kits' slices and arrays, array_noise's sample count from both error rates of ``bedcol/samples.py`` (``tests/test_samples.py``), and ``bedcol:ci:two_core_hour`` in ``signoff/pending``. Not built yet: array_noise's parallel runs (the array bench issue); ``bedcol:design_review:D2`` in ``signoff/pending``.
    * - D3
      - The bias edge cannot meet kickback, start-up and the current row as the slice bench counts it.
      - serious

@@ -84,7 +84,7 @@ Table 2 lists the bench conditions that are not fixed by the specification.
 | bench reference devices | four units in series, four times in parallel | a unit's W/L at sixteen times its area, for matching (Sections 6.4 and 7.4) |
 | cascode bias branches | four units in series, a quarter of ibias | the bias voltages of a unit's current density at a quarter of its current |
 | bias line decoupling | one 1 pF MIM capacitor (20 x 25 um) on each of vbp, vbn, vcp and vcn | stands for the bias edge's decoupling |
-| photocurrent | trimmed per run | a secant search sets the CDS step to 150 mV within 0.2 % before the measured run |
+| photocurrent | trimmed per run | a secant search on cheap runs (reltol 1e-4, 10 ns step) sets the CDS step to 150 mV within 0.2 % before the measured run |
 
 ### 5.3 Figures
 
@@ -144,7 +144,7 @@ The search takes the inverter NMOS, then the capacitor units (Cs twice Cf), then
 
 ### 7.3 Choices
 
-Table 5 gives the sized SKY130 slice (`bedcol size configs/sky130.toml` at commit a2740d5). The plain inverter misses 29 row cases, with a gain error up to 7.24 %, because its output couples onto the gates, so the cascode is kept. `configs/sky130.toml` holds the inverter at 14 units (`inverter_units` of `[slice]`), one more than the sizing's own choice, whose slice missed the settling row over signoff's mismatch samples at ff, 85 C, 1.32 V (`doc/history.md`, Section 4). The sizing sizes everything else around it. The 14-unit slice misses the supply current margins of the sizing (`signoff/pending`, bedcol:sizing:sky130). vref stays at 0.60 V, because at 0.55 V the PMOS rst switch to vref fails its settling criterion at ss, -40 C (finding M2). The step, offset and PSRR benches run at reltol 1e-6, because at the default the floating gates keep the Newton error of the switch edges as charge (`doc/history.md`, Section 4).
+Table 5 gives the sized SKY130 slice (`bedcol size configs/sky130.toml` at commit a2740d5). The plain inverter misses 29 row cases, with a gain error up to 7.24 %, because its output couples onto the gates, so the cascode is kept. `configs/sky130.toml` holds the inverter at 14 units (`inverter_units` of `[slice]`), one more than the sizing's own choice, whose slice missed the settling row over signoff's mismatch samples at ff, 85 C, 1.32 V (`doc/history.md`, Section 4). The sizing sizes everything else around it. The 14-unit slice misses the supply current margins of the sizing (`signoff/pending`, bedcol:sizing:sky130). vref stays at 0.60 V, because at 0.55 V the PMOS rst switch to vref fails its settling criterion at ss, -40 C (finding M2). The step, offset and start-up benches run at reltol 1e-5 with a 5 ns step at most, and the PSRR and bright-pixel benches at 1e-6 with 2 ns, because at the default the floating gates keep the Newton error of the switch edges as charge (`doc/history.md`, Section 4); `doc/ci-budget.md`, Section 3, gives the recorded cases that set each.
 
 The column sink may not go below 8 units, because the bias edge's reference branches must draw at most an eighth of what they bias (architecture, Section 3.5).
 
@@ -201,7 +201,7 @@ The last line holds the design of commit 7e0a731 under both changes. Its noise a
 
 The offset row is compared as the sigma of its 40 samples, 0.607 mV predicted against 0.651 mV measured. The slowest of the 20 samples at ff, 85 C, 1.32 V settled 0.8 ns inside the 500 ns of its row, so that row has no margin to speak of, and the greatest supply current of the same samples, 2.966 uA, lies 34 nA under its 3 uA (`doc/history.md`, Section 4, gives the 13-unit slice that came before).
 
-The noise rows read 1.06, 1.19 and 1.18 of the measured figure at tt, ss_hot and ff_cold, with eps read in the band. The noise bench run with one term on at a time (Section 8) read the sizing's terms at tt with ratios of 0.97 for the x switch, 0.92 for the auto-zero switch, 1.11 for the bias switch, 0.77 for the reset switch, 0.92 for the inverter and 0.82 for the column source, and 0.69 for the reset switch at ss_hot, which stands in `signoff/pending` (same run).
+Since each noise source's rms is corrected for the share its step passes (`doc/noise.md`, Section 2), the noise bench read 379.2, 350.6 and 313.3 uV at tt, ss_hot and ff_cold, and the sizing's prediction 1.01, 1.14 and 1.13 of them (`signoff sim signoff/colamp_sky130.toml noise` at commit 4a1583b; Table 7's noise line is that of commit a2740d5, before the correction). The noise bench run with one term on at a time (Section 8) read the sizing's terms at tt with ratios of 1.01 for the x switch, 0.97 for the auto-zero switch, 1.17 for the bias switch, 0.80 for the reset switch, 0.95 for the inverter and 0.86 for the column source, and 0.72 for the reset switch at ss_hot (same commit).
 
 The sizing also predicts the gain error and the supply current with L of every amplifier device halved (the inverter NMOS, the inverter PMOS units and both cascodes), each held at its kit's shortest length, as the fault inverter_l_halved plants it. Table 8 gives the prediction beside the figures that signoff's faults check measured on the SKY130 slice (`bedcol size` of both configurations and `signoff run signoff/colamp_sky130.toml`, at commit a2740d5). The gain error stays under the 5 % of its row on both kits, because the cascodes keep the loop gain, and the halved PMOS units mirror far more than their share of the bench's reference current. The inverter_l_halved fault is therefore not caught by spec:gain_error and stands in `signoff/pending` as a listed miss, with the SG13G2 one as a predicted miss, while the same patch held against spec:supply_current (the entry inverter_l_halved_current) is caught.
 
@@ -219,7 +219,8 @@ Besides the step bench, signoff runs the benches of Table 9 on the extracted sli
 |-------|------|--------|---------------|
 | noise | `python -m bedcol.noise bench`, at every corner | vn_in_uv over 100 dark CDS samples, with a noise source on every noisy device | `doc/noise.md` |
 | noise_x, noise_az, noise_vbp, noise_rst, noise_inverter, noise_column | `python -m bedcol.noise term TERM`, at tt | the same with one term's sources on, over the sizing's term | `doc/noise.md` |
-| noise_method | `python -m bedcol.noise_method`, at tt | the sampled and held static cases against kT/C and integrated .noise | `doc/noise.md` |
+| noise_method | `python -m bedcol.noise_method held`, at tt | the held static case against integrated .noise | `doc/noise.md` |
+| noise_sampled | `python -m bedcol.noise_method sampled`, at every corner | the sampled static case of each switch against kT/C, within 6 % | `doc/noise.md` |
 | offset | `benches/offset.sp`, over signoff's 40 mismatch samples at tt | signed vos_mv at the end of phi2 with a zero column step, over the nominal gain | Section 8.1 |
 | psrr | `benches/psrr.sp`, at every corner | psrr_db from a supply step, which stands in for a 1 kHz ripple | `doc/psrr.md` |
 | zdomain | `python -m bedcol.zdomain`, at every corner | the integrator's 16 samples against the finite-gain form | `doc/zdomain.md` |
@@ -228,7 +229,7 @@ Besides the step bench, signoff runs the benches of Table 9 on the extracted sli
 
 ### 8.1 Offset
 
-The offset bench runs six dark periods with a zero column step and reads out against vref at the end of the last phi2. vos_mv is -(out - vref)/2, so it keeps its sign and a broken loop still gives a number. It forms no figure when the column step of the last period lies more than 3 mV from zero, or when the offset moved more than 50 uV over the last period. The bench runs at reltol 1e-6, because at the default one of signoff's 40 samples jumped by 1.2 mV of offset between its last two periods, from the Newton error that the floating gates keep. Over the 40 samples at tt the offsets lay from -28.94 to -26.00 mV, the mean being the dark output's lift above vref from the switches' charge, with a sigma of 0.651 mV against 3 mV and at most 10.1 uV of movement over the last period (`signoff run signoff/colamp_sky130.toml` at commit a2740d5). The sizing predicts 0.607 mV from the switches' channel charge alone, and leaves out the inverter NMOS threshold, the bench bias edge and the phase buffers, which also spread the offset (`doc/history.md`, Section 5), so its agreement is in part a cancellation.
+The offset bench runs six dark periods with a zero column step and reads out against vref at the end of the last phi2. vos_mv is -(out - vref)/2, so it keeps its sign and a broken loop still gives a number. It forms no figure when the column step of the last period lies more than 3 mV from zero, or when the offset moved more than 50 uV over the last period. The bench runs at reltol 1e-5 with a 5 ns step at most, because at the default one of signoff's 40 samples jumped by 1.2 mV of offset between its last two periods, from the Newton error that the floating gates keep, and at 1e-4 nine of the 40 samples moved more than 50 uV over their last period (`doc/ci-budget.md`, Section 3.2). Over the 40 samples at tt the offsets lay from -28.94 to -26.00 mV, the mean being the dark output's lift above vref from the switches' charge, with a sigma of 0.655 mV against 3 mV and at most 20.2 uV of movement over the last period (`signoff sim signoff/colamp_sky130.toml offset` at commit 4a1583b). The sizing predicts 0.607 mV from the switches' channel charge alone, and leaves out the inverter NMOS threshold, the bench bias edge and the phase buffers, which also spread the offset (`doc/history.md`, Section 5), so its agreement is in part a cancellation.
 
 ### 8.2 Faults
 
@@ -240,7 +241,7 @@ Table 10 gives the fault entries, those of the specification and the project's o
 | az_switch_dropped | the device list leaves out the auto-zero switch | spec:offset | caught: with the NMOS gate floating the output keeps moving, so the steady-output rule leaves all 40 samples without an offset |
 | inverter_l_halved | the sizing halves L of every amplifier device | spec:gain_error | missed: 1.176, 1.115 and 1.363 % at tt, ss_hot and ff_cold, because the cascodes keep the loop gain (Table 8) |
 | inverter_l_halved_current | the same patch | spec:supply_current | caught: 4.82 to 5.00 uA at the locked corners |
-| noise_power_doubled | every noise source carries twice its power | spec:noise_method_held | caught: the held case read 1.398 against 0.85 to 1.15 |
+| noise_power_doubled | every noise source carries twice its power | spec:noise_method_held | caught: the held case read 1.398 against 0.85 to 1.15 (commit a2740d5) |
 | slice_off_pitch | one slice of the 16-column array moved toward its neighbour | drc on that array | not built yet |
 
 Every figure of Table 10 comes from signoff's faults check in `signoff run signoff/colamp_sky130.toml` at commit a2740d5. The figures of the faults on the slice of 13 inverter units are kept in `doc/history.md`, Section 5.
@@ -275,7 +276,7 @@ The bench pixel's linear capacitor has no junction, so at 1.12 uA the photodiode
 
 ### 8.4 Start-up
 
-The start-up bench (`benches/startup.sp`) powers the slice up from nothing. vdd, the pixel supply, vrst and vref ramp from 0 V over 1 us, and the transient starts with every node and capacitor at 0 V (uic, with no operating point). The phases are buffered from the ramping vdd as in the step bench, and the bias edge is the bench one of Table 2, with 1 pF on each bias line. Dark and full-scale periods alternate for 128 periods, starting dark. Before the measured run, the photocurrent is trimmed by the step bench's secant search on powered runs of 4 us from the operating point.
+The start-up bench (`benches/startup.sp`) powers the slice up from nothing. vdd, the pixel supply, vrst and vref ramp from 0 V over 1 us, and the transient starts with every node and capacitor at 0 V (uic, with no operating point). The phases are buffered from the ramping vdd as in the step bench, and the bias edge is the bench one of Table 2, with 1 pF on each bias line. Dark and full-scale periods alternate for 128 periods, starting dark. Before the measured run, the photocurrent is trimmed by the step bench's secant search on powered runs of 4 us from the operating point, in the step bench's cheap form. The measured run uses reltol 1e-5 and a 5 ns step, which counted the same periods at tt as 1e-6 and 2 ns (`doc/ci-budget.md`, Section 3.2).
 
 The post script `benches/startup_post.py` forms the figure with `bedcol/startup.py`. Out, the column step, the supply current and the four bias lines are read in every period, and each dark period forms a pair with the full-scale period after it. Table 13 lists the conditions under which a period fails. startup_periods is one plus the last failing period, so a period that holds between failing ones does not end the count, and a run in which no period fails counts 1.
 

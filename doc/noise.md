@@ -21,37 +21,37 @@ The thermal part is the total .noise contribution of a device less its 1/f part.
 
 ## 2 Steps, Windows and Seeds
 
-Each source is a PWL waveform of Gaussian samples, linearly interpolated between its time steps as ngspice's trnoise interpolates its own. bedcol.noise writes the samples from numpy with a generator seeded by the run's seed (SIGNOFF_SEED) and the source's name, so that a run repeats exactly. ngspice 45's trnoise does not repeat under `.option seed`, setseed or a seed in .spiceinit, which was seen in three runs of the same deck, and signoff's own help says the same.
+Each source is a PWL waveform of Gaussian samples, linearly interpolated between its time steps as ngspice's trnoise interpolates its own. bedcol.noise writes the samples from numpy with a generator seeded by the run's seed (SIGNOFF_SEED) and the source's name, so that a run repeats exactly. signoff's seed moves only with the mismatch samples, so BEDCOL_NOISE_SEED, where it is set to a whole number, joins the seed for a new draw outside CI; CI leaves it unset and keeps its draws, and a garbled value stops the bench. ngspice 45's trnoise does not repeat under `.option seed`, setseed or a seed in .spiceinit, which was seen in three runs of the same deck, and signoff's own help says the same.
 
-A linearly interpolated source of step h has a density that falls as sinc(f h)^4. The step of each source is the coarsest that passes 90 % of its variance through a single pole at its band (Table 1), and the steps of one run are then rounded down to the finest step times a power of two, so that every grid is a subset of the finer ones and the simulator breaks at no more time points than the finest grid of each moment needs.
+A linearly interpolated source of step h has a density that falls as sinc(f h)^4. The step of each source is the coarsest that passes 90 % of its variance through a single pole at its band (Table 1), and the steps of one run are then rounded down to the finest step times a power of two, so that every grid is a subset of the finer ones and the simulator breaks at no more time points than the finest grid of each moment needs. The rms of each source's samples is then divided by the square root of the share that its step passes through that pole, so that the pole sees the whole density (Design Review of the Column Amplifier Plan, Section 6, finding D1). Uncorrected, the steps read the noise a few per cent low. Coarser steps, at 0.75 of the variance, passed the sampled case of Section 3 but moved the bench's figures by more than its draws explain (`doc/ci-budget.md`, Section 3.5), so the steps stay at 0.90.
 
-A source acts only in windows that end where its noise is kept, two steps past the phase edge, each 10 time constants of its band long. The bias sources, whose lines remember the noise for microseconds, act all the time, and so does a source whose window would fill its phase. Outside its windows a source is zero, and it starts and ends each window at zero.
+A source acts only in windows that end where its noise is kept, two steps past the phase edge, each 10 time constants of its band long. Where the tail of one window reaches the next, the two are one window, so that the source's times always increase; with coarse steps the column source's tail past phi2 reached the next period's window and stopped ngspice. The bias sources, whose lines remember the noise for microseconds, act all the time, and so does a source whose window would fill its phase. Outside its windows a source is zero, and it starts and ends each window at zero.
 
 The floating gates and x keep the Newton error of every time step as charge. With the simulator's default reltol, a run without sources jumped between two output levels 0.55 mV apart from period to period, 134 uV rms at the input, so the bench runs at reltol 1e-5, where the same run scattered by 1.3 uV (tmax 10 ns) and 5.6 uV (tmax 2 ns). The runs of this paragraph were made at tt, on the slice of 13 inverter units as signoff's `--only pex` extracted it, by scripts in run folders under build/scratch that are not kept.
 
 ## 3 Method Check
 
-The command `python -m bedcol.noise_method` runs the two static cases of the architecture's Section 6.3 with the sources that the bench sizes at the same corner. In the sampled case the fingers of one switch, as extracted, sit at the operating point of its driven side with the switch's series source as the bench has it, onto a linear capacitor of the value that the band was computed from, and open once a period for 400 periods. The standard deviation of the 400 values read 10 ns after each opening is held against sqrt(kT/C). The phi2 switch is left out, because its step follows the transfer loop's band and not that of fo. In the held case the held transfer phase runs for 40 us with the four inverter sources on all the time, and the standard deviation of out after the first 2 us is held against the integrated thermal .noise of the same four devices above 1/(38 us). Each ratio must lie between 0.85 and 1.15, which a factor of 2 in power (1.41 in rms) breaks. Table 2 gives the figures of the sign-off run of the present slice (`signoff run signoff/colamp_sky130.toml`).
+Two commands run the static cases of the architecture's Section 6.3 with the sources that the bench sizes at the same corner. `python -m bedcol.noise_method sampled` (bench noise_sampled) runs at every corner. In it the fingers of one switch, as extracted, sit at the operating point of its driven side with the switch's series source as the bench has it, onto a linear capacitor of the value that the band was computed from, and open 1000 times. Each opening has a period of its own as short as the case allows: the switch conducts for 10 time constants of its band, then for the source's window of the bench's length, and stays open for the read 10 ns after the opening and as long again. The standard deviation of the 1000 values, with a standard error of 2.2 %, is held within 6 % of sqrt(kT/C). The phi2 switch is left out, because its step follows the transfer loop's band and not that of fo. `python -m bedcol.noise_method held` (bench noise_method) runs the held case at tt: the held transfer phase runs for 40 us with the four inverter sources on all the time, and the standard deviation of out after the first 2 us is held within 15 % of the integrated thermal .noise of the same four devices above 1/(38 us). Table 2 gives the figures of `signoff sim signoff/colamp_sky130.toml noise_sampled noise_method` at commit 4a1583b.
 
-| Case | Measured (uV) | Expected (uV) | Ratio |
-|------|---------------|---------------|-------|
-| x switch | 77.4 | 81.7 | 0.947 |
-| az switch | 134.1 | 150.8 | 0.889 |
-| vbp switch | 131.3 | 147.3 | 0.892 |
-| rst switch | 174.2 | 180.4 | 0.966 |
-| held inverter | 193.5 | 195.7 | 0.989 |
+| Case | tt | ss_hot | ff_cold |
+|------|----|--------|---------|
+| x switch | 0.969 | 1.020 | 0.989 |
+| az switch | 1.000 | 1.033 | 0.918 |
+| vbp switch | 1.011 | 1.008 | 0.990 |
+| rst switch | 1.012 | 1.015 | 1.011 |
+| held inverter | 1.031 | | |
 
-The switch cases read 3 to 11 % low, as the 90 % of the variance that each step keeps allows. The unit tests in tests/test_noise_method.py plant a factor of 2 in power in both cases, which must fail, and the fault noise_power_doubled of `signoff/colamp_sky130.toml` plants it in the bench's own sources, which the held case catches.
+The auto-zero switch reads low at ff_cold at every step that was tried, which stands as a listed miss (colamp_sky130:spec:noise_method_az in `signoff/pending`). The sampled case before the correction read 0.89 to 0.97 at tt with 400 openings. The unit tests in tests/test_noise_method.py plant a factor of 2 in power in both cases, which must fail, and solve the sampled case a second time in numpy, exactly for the source's piecewise-linear samples through an RC, where the corrected source reads within 3 % of 1.00 and a planted uncorrected step at 0.75 of the variance reads 0.87 and fails. The fault noise_power_doubled of `signoff/colamp_sky130.toml` plants the factor of 2 in the bench's own sources, which the held case catches.
 
 ## 4 Results
 
-Table 3 gives vn_in_uv at each locked corner against the sizing's prediction, from the sign-off run of the present slice (`signoff run signoff/colamp_sky130.toml`). Every corner meets the 500 uV of the noise row.
+Table 3 gives vn_in_uv at each locked corner against the sizing's prediction, with each source's rms corrected for its step (`signoff sim signoff/colamp_sky130.toml noise` at commit 4a1583b), beside the uncorrected figures of the sign-off at commit a2740d5. Every corner meets the 500 uV of the noise row. Table 4 below and the paragraphs after it are those of commit a2740d5; README Section 7.5 gives the term ratios after the correction.
 
-| Corner | vn_in_uv (uV) | Predicted (uV) | Predicted over measured |
-|--------|---------------|----------------|-------------------------|
-| tt | 362.1 | 383.6 | 1.06 |
-| ss_hot | 336.9 | 399.3 | 1.19 |
-| ff_cold | 300.1 | 354.9 | 1.18 |
+| Corner | vn_in_uv before (uV) | vn_in_uv (uV) | Predicted (uV) | Predicted over measured |
+|--------|----------------------|---------------|----------------|-------------------------|
+| tt | 362.1 | 379.2 | 383.6 | 1.01 |
+| ss_hot | 336.9 | 350.6 | 399.3 | 1.14 |
+| ff_cold | 300.1 | 313.3 | 354.9 | 1.13 |
 
 At tt the bench also runs once for each term that the sizing predicts, with only that term's sources on, and each result must lie between 0.7 and 1.4 of its predicted term (second review, S2). A term that reads under 1 uV gives no ratio, and its row fails. Table 4 gives these runs from the same sign-off run.
 
