@@ -241,7 +241,7 @@ Table 10 gives the fault entries, those of the specification and the project's o
 | az_switch_dropped | the device list leaves out the auto-zero switch | spec:offset | caught: with the NMOS gate floating the output keeps moving, so the steady-output rule leaves all 40 samples without an offset |
 | inverter_l_halved | the sizing halves L of every amplifier device | spec:gain_error | missed: 1.176, 1.115 and 1.363 % at tt, ss_hot and ff_cold, because the cascodes keep the loop gain (Table 8) |
 | inverter_l_halved_current | the same patch | spec:supply_current | caught: 4.82 to 5.00 uA at the locked corners |
-| noise_power_doubled | every noise source carries twice its power | spec:noise_method_held | caught: the held case read 1.398 against 0.85 to 1.15 (commit a2740d5) |
+| noise_power_doubled | every noise source carries twice its power | spec:noise_method_held | caught: the held case read 1.457 against 0.85 to 1.15 (the faults check of `.ci/run` at commit 83f6436) |
 | slice_off_pitch | one slice of the 16-column array moved toward its neighbour | drc on that array | not built yet |
 
 Every figure of Table 10 comes from signoff's faults check in `signoff run signoff/colamp_sky130.toml` at commit a2740d5. The figures of the faults on the slice of 13 inverter units are kept in `doc/history.md`, Section 5.
