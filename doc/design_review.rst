@@ -361,3 +361,23 @@ The plan was changed for the findings of Section 6, and one more reading of it f
      - serious
      - An all-dark period with its long repeat in array_step.
      - Not built yet: the array bench issue; ``bedcol:design_review:D5`` in ``signoff/pending``.
+
+8 Findings on the Documents
+===========================
+
+The finding below was filed against the README after Section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - README Table 2 named four reference units in series as the cascode bias, not the devices of ``benches/bias.spice`` that set vcp and vcn, on which settling depends.
+     - minor
+     - Table 2 names those devices.
+     - README, Section 5.2.

@@ -82,7 +82,7 @@ Table 2 lists the bench conditions that are not fixed by the specification.
 | vref | 0.60 V | the output runs from the auto-zero level (0.43 to 0.56 V over the cases of `make crossings`) to vref and down to vref less 300 mV, so the dark and the full-scale transfer travel about equally far |
 | ibias | 0.10 uA | reference current; the inverter PMOS and the column sink are whole numbers of the bench's reference units, as the sizing chooses them (14 and 8 in the present `build/sky130/design.json`, the inverter held at 14 by `configs/sky130.toml`, Section 7.3) |
 | bench reference devices | four units in series, four times in parallel | a unit's W/L at sixteen times its area, for matching (Sections 6.4 and 7.4) |
-| cascode bias branches | four units in series, a quarter of ibias | the bias voltages of a unit's current density at a quarter of its current |
+| cascode bias branches | four pfet_01v8_lvt of 0.42/12 um in series set vcp and four nfet_01v8 of 0.42/8 um in series set vcn, each diode-connected and fed a quarter of ibias by four reference units in series | the cascode levels with which the settling and gain error rows are met, which the arrays' bias edge must reproduce |
 | bias line decoupling | one 1 pF MIM capacitor (20 x 25 um) on each of vbp, vbn, vcp and vcn | stands for the bias edge's decoupling |
 | photocurrent | trimmed per run | a secant search on cheap runs (reltol 1e-4, 10 ns step) sets the CDS step to 150 mV within 0.2 % before the measured run |
 
